@@ -24,6 +24,17 @@ def check_code(code):
         raise DataError(f"gain code {code} is not 0..3")
 
 
+def code_number(text):
+    """Gain code from "3" or "3.0"; signoff passes a row's parameter as a float."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"gain code {text!r} is not a number") from None
+    if not value.is_integer():
+        raise argparse.ArgumentTypeError(f"gain code {text!r} is not a whole number")
+    return int(value)
+
+
 # AC mode
 
 def transfer(table, out_name, in_name):
@@ -57,9 +68,25 @@ def magnitude_at(frequency, response, at_hz, path="input"):
     return 10.0**log_magnitude
 
 
+def phase_at(frequency, response, at_hz):
+    """Phase of response at at_hz in degrees, -180 .. 180."""
+    phase = numpy.degrees(numpy.unwrap(numpy.angle(response)))
+    value = numpy.interp(math.log10(at_hz), numpy.log10(frequency), phase)
+    return (value + 180.0) % 360.0 - 180.0
+
+
 def ac_gain_db(table, out_name="out", in_name="in", at_hz=REFERENCE_HZ):
     response = transfer(table, out_name, in_name)
-    return 20.0 * math.log10(magnitude_at(table.scale, response, at_hz, table.path))
+    gain = 20.0 * math.log10(magnitude_at(table.scale, response, at_hz, table.path))
+
+    # magnitude alone passes an inverted output
+    phase = phase_at(table.scale, response, at_hz)
+    if abs(phase) > PHASE_LIMIT_DEG:
+        raise DataError(
+            f"{table.path}: {out_name} is {phase:+.1f} deg from {in_name} at {at_hz:g} Hz; "
+            f"expected in phase within {PHASE_LIMIT_DEG:g} deg (inverted?)"
+        )
+    return gain
 
 
 # Tran mode
@@ -81,7 +108,17 @@ def fit_sine(time, values, frequency, t0, t1):
     if rank < 3:
         raise DataError("sine fit is singular; window too short")
     _, sine, cosine = solution
-    return math.hypot(sine, cosine), math.degrees(math.atan2(cosine, sine))
+    amplitude = math.hypot(sine, cosine)
+
+    # a wrong --freq or a flat trace still fits some tiny sine
+    residual = v - basis @ solution
+    residual_power = numpy.sum(weights * residual**2) / numpy.sum(weights)
+    if amplitude <= 1e-9 * numpy.max(numpy.abs(v)) or not amplitude**2 / 2 > residual_power:
+        raise DataError(
+            f"no sine at {frequency:g} Hz in {t0:g} .. {t1:g} s: fitted amplitude "
+            f"{amplitude:.3g}, rms residual {math.sqrt(residual_power):.3g}"
+        )
+    return amplitude, math.degrees(math.atan2(cosine, sine))
 
 
 def window_gain_db(table, frequency, t0, t1, out_name="out", in_name="in"):
@@ -94,7 +131,8 @@ def window_gain_db(table, frequency, t0, t1, out_name="out", in_name="in"):
             f"{table.path}: window {t0:g} .. {t1:g} s is outside the run "
             f"{time[0]:g} .. {time[-1]:g} s"
         )
-    if (t1 - t0) * frequency < 1.0:
+    # one period exactly is enough; allow for rounding of t0, t1 and freq
+    if (t1 - t0) * frequency < 1.0 - 1e-9:
         raise DataError(f"window {t0:g} .. {t1:g} s holds less than one period")
     points = int(numpy.count_nonzero((time >= t0) & (time <= t1)))
     if points < MINIMUM_POINTS:
@@ -145,10 +183,10 @@ def compute(arguments, report):
     windows = []
     for code_text, t0_text, t1_text in arguments.window:
         try:
-            code = int(code_text)
+            code = code_number(code_text)
             t0 = float(t0_text)
             t1 = float(t1_text)
-        except ValueError:
+        except (ValueError, argparse.ArgumentTypeError):
             raise DataError(f"bad --window {code_text} {t0_text} {t1_text}") from None
         check_code(code)
         if any(code == seen for seen, _, _ in windows):
@@ -182,7 +220,7 @@ def parser():
     )
     result.add_argument("--ac", metavar="FILE", help=".ac wrdata file")
     result.add_argument("--tran", metavar="FILE", help=".tran wrdata file")
-    result.add_argument("--code", type=int, help="gain code 0..3 (AC mode)")
+    result.add_argument("--code", type=code_number, help="gain code 0..3 (AC mode)")
     result.add_argument("--at", type=float, default=REFERENCE_HZ, help="AC frequency, Hz")
     result.add_argument("--freq", type=float, help="test sine frequency, Hz (tran mode)")
     result.add_argument(

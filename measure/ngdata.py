@@ -2,6 +2,7 @@
 """Reader for ngspice wrdata files."""
 import argparse
 import math
+import re
 import sys
 
 import numpy
@@ -76,13 +77,14 @@ def group_names(header, path):
     return groups
 
 
+# plain decimal only: float() alone also takes "1_0", "infinity" and "nan"
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
 def parse_number(text, path, line_number):
-    try:
-        value = float(text)
-    except ValueError:
-        raise DataError(f"{path}:{line_number}: not a number: {text!r}") from None
-    if math.isnan(value):
-        raise DataError(f"{path}:{line_number}: NaN")
+    if not NUMBER.fullmatch(text):
+        raise DataError(f"{path}:{line_number}: not a number: {text!r}")
+    value = float(text)
     if math.isinf(value):
         raise DataError(f"{path}:{line_number}: infinite value {text!r}")
     return value

@@ -77,7 +77,7 @@ def parser():
     result.add_argument("--outp", default="v(outp)", help="positive output column")
     result.add_argument("--outn", default="v(outn)", help="negative output column")
     result.add_argument("--ac", metavar="FILE", help=".ac wrdata file for the gain error")
-    result.add_argument("--code", type=int, help="gain code 0..3 for --ac")
+    result.add_argument("--code", type=gain.code_number, help="gain code 0..3 for --ac")
     result.add_argument("--err-db", type=float, help="gain error in dB, instead of --ac")
     result.add_argument("--at", type=float, default=gain.REFERENCE_HZ, help="AC frequency, Hz")
     result.add_argument("--out", default="out", help="AC output column")

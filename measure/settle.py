@@ -53,6 +53,8 @@ def compute(arguments, report):
     tail = arguments.tail
     if tail <= 0:
         raise DataError("--tail must be above 0 s")
+    if not arguments.band > 0 or not arguments.steady > 0:
+        raise DataError("--band and --steady must be above 0 V")
     if end - start < tail:
         raise DataError(f"{table.path}: run of {end - start:g} s is shorter than the tail {tail:g} s")
     if not start <= arguments.after < end:

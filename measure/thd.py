@@ -46,6 +46,14 @@ def distortion(samples, cycles):
     fundamental = amplitude(spectrum, cycles, count)
     if fundamental <= 0:
         raise DataError("no fundamental in the record")
+
+    # refuse a record whose tone is not the test tone
+    total = sum(amplitude(spectrum, index, count) ** 2 for index in range(1, len(spectrum)))
+    if not fundamental**2 > total / 2:
+        raise DataError(
+            f"the tone in bin {cycles} holds {100 * fundamental**2 / total:.3g}% of the AC "
+            f"power; no test tone at this frequency"
+        )
     bins = {}
     for harmonic in HARMONICS:
         index = folded_bin(harmonic, cycles, count)
@@ -86,12 +94,20 @@ def compute(arguments, report):
     report(table.describe())
     instants = arguments.first + numpy.arange(arguments.count) / arguments.fs
     samples = sample(table.scale, table.column(arguments.out), instants, table.path)
-    inside = (table.scale >= instants[0]) & (table.scale <= instants[-1])
-    step = numpy.max(numpy.diff(table.scale[inside])) if numpy.count_nonzero(inside) > 1 else 0.0
+    # steps that bracket the record, not only those inside it
+    time = table.scale
+    low = max(int(numpy.searchsorted(time, instants[0], "right")) - 1, 0)
+    high = min(int(numpy.searchsorted(time, instants[-1], "left")), len(time) - 1)
+    step = float(numpy.max(numpy.diff(time[low:high + 1]))) if high > low else 0.0
     report(
         f"{arguments.count} samples at {arguments.fs:g} Hz from {instants[0]:g} s, "
         f"{cycles} cycles, longest time step {step:.3g} s"
     )
+    if step * arguments.fs > 1.0 + 1e-6:
+        raise DataError(
+            f"{table.path}: time step {step:.3g} s is longer than the sample period "
+            f"{1 / arguments.fs:.3g} s; samples would be interpolated, not simulated"
+        )
     thd, fundamental, bins = distortion(samples, cycles)
     listing = ", ".join(f"bin {index}: h{'+h'.join(map(str, harmonics))}" for index, harmonics in bins.items())
     report(f"fundamental bin {cycles}; {listing}")
