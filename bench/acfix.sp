@@ -38,3 +38,4 @@ lgp x1.gp vcmr 1e12
 lgn x1.gn vcmr 1e12
 vhc1 x1.xrst.c1 0 {vdd}
 vhc2 x1.xrst.c2 0 {vdd}
+

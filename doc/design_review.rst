@@ -1,0 +1,118 @@
+Design review findings
+======================
+
+The plan was reviewed before design by reviewers who had no part in it, and a second review
+of the plan raised four more cases. The table keeps each finding with the fix that the design
+carries and the bench or row that covers it. Rows named here are those of
+``signoff/tahr_gain.toml`` and its included limits.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - A cut-off leak gives 1e13 ohm or more at slow_cold, so the input pair's gate current
+       pulls the gate down until the tail drops out.
+     - serious
+     - The leak stack is biased below threshold from a replica carrying about 10 pA derived
+       from ibias. The input pair keeps 12 um2 of gate.
+     - qfgdc (gate current, leak resistance, gate drop, all corners); rows gain_error,
+       highpass_corner, mismatch_yield_18db
+   * - R2
+     - With two leak devices the leak's third harmonic reaches -48 dBc at 12 dB.
+     - serious
+     - Four devices per stack, split into a gate-side pair on vbl and an output-side pair on a
+       bias that follows the output, so the stack current saturates at a few pA at either
+       polarity.
+     - thd_12db; qfg_leak_current (leak I-V over 0.3 to 0.9 V)
+   * - R3
+     - Gates and outputs at 0 V are a stable state when vcm is present before vdd.
+     - serious
+     - Two-phase reset: phase A holds the gates at vcm through transmission gates, phase B
+       ties each gate to its output through a weak switch.
+     - startup (vcm at 0.6 V from the first instant, every node at 0 V)
+   * - R4
+     - A timer-only power-on reset releases before the OTA can run on a slow ramp, and does
+       not re-arm on a dip.
+     - serious
+     - Release needs a supply detector (about 0.95 V), a bias detector, a vcm detector and a
+       delay; the detectors re-arm phase A whenever an input drops.
+     - startup; 1 ms ramp, late ibias and a 0.7 V dip run once at each corner outside CI
+   * - R5
+     - A low-resistance feedback reset switch leaves 5 to 31 deg of phase margin in phase B.
+     - serious
+     - The feedback switch is a 0.15/20 um pair, above 300 kohm at every corner.
+     - loopreset, row phase_margin_reset
+   * - R6
+     - Overload or a gain change under signal leaves a charge on the gates that decays over
+       seconds.
+     - serious
+     - The rst input restarts the reset sequence.
+     - overload; func (rst pulsed at each code change)
+   * - R7
+     - The feedback factor is near 0.1 at every code, not 0.4 at 0 dB.
+     - minor
+     - Compensation sized for beta near 0.1.
+     - loop0
+   * - R8
+     - gm/Id and the gate-node capacitance were optimistic.
+     - minor
+     - gm/Id below 0.85/(n UT), Cp of 1.2 pF in the budget.
+     - bw18
+   * - R9
+     - Each output carries about 4.1 pF, not 2 pF.
+     - minor
+     - Second pole and Rz sized for 4.1 pF.
+     - loop0, loopcm
+   * - R10
+     - 0.13 um switches lose their drive at mid-rail at slow_cold.
+     - minor
+     - Bank switches at L 0.5 um, the vcm reset switch at L 1 um, the feedback switch at
+       L 20 um.
+     - bw18 and gain at slow_cold; startup
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Leak devices sharing one gate bias act as one long device, so a 0.3 V positive swing
+       raises the stack current exponentially (45 nA at tt was simulated on that first cut).
+     - serious
+     - The output-side pair takes its gates from a tracking bias one replica drop below the
+       output, so one half of the stack limits the current at each polarity (5 pA at tt,
+       23 pA at fast_hot).
+     - qfgdc's leak I-V, row qfg_leak_current; the planted fault leak_shared_bias
+   * - 2
+     - A reset released with signal present stores the instantaneous input as an output offset.
+     - serious
+     - The gain decode drops every section enable, section 1 included, while the feedback
+       switch is closed, so the whole bank sits on vcm until release.
+     - func releases each reset at a peak of a full-scale input
+   * - 3
+     - The start-up figure passes an amplifier that never starts.
+     - serious
+     - startup prints no figure unless both outputs end within 30 mV of vcm, both reset
+       switches are open and a 10 kHz input is amplified at the nominal gain.
+     - startup
+   * - 4
+     - The reset can release before vcm arrives and leave the gates near 0 V.
+     - serious
+     - A vcm detector in the reset holds phase A until vcm exceeds about 0.5 V.
+     - startlate (vcm 100 us after vdd, code 3), row startup_late_vcm

@@ -1,0 +1,60 @@
+Design failures
+===============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that the
+design or the benches now carry.
+
+Leak stack
+----------
+
+Shared leak bias conducts exponentially
+   The first stack had four PMOS on one gate bias vbl in one n-well on the output. With the
+   gate at 0.6 V and the output at 0.9 V the stack carried 45 nA at tt instead of picoamperes,
+   because the devices act as one long transistor whose source-gate voltage rises by the whole
+   swing. Fix: the output-side pair takes its gates from a bias vbo that sits one replica drop
+   below the output and follows it through 0.2 pF, and the gate-side pair has its own well on the
+   gate. The stack current now saturates at 5 pA at tt, 2.8 pA at slow_cold and 23 pA at
+   fast_hot over an output swing of 0.3 to 0.9 V (qfgdc).
+
+Thin-oxide NMOS cannot sink picoamperes at fast_hot
+   The replica's reference current was first mirrored down with sg13_lv_nmos devices, which
+   conduct nanoamperes at zero gate drive at ff and 85 C. Fix: the last mirror stage uses
+   sg13_hv_nmos devices, whose off-current is far below the 10 pA reference.
+
+Reference current too high for the high-pass corner
+   References of 66 pA and then 40 pA gave a leak resistance of 1.0 to 2.5 Gohm at fast_hot,
+   a high-pass corner above 100 Hz with the 1 pF feedback capacitor. Fix: the reference was cut
+   to about 10 pA (5.7 pA at slow_cold, 15 pA at fast_hot).
+
+Replica diode out of saturation at fast_hot
+   The hv diode of the last mirror stage ran in its linear region at fast_hot, so the reference
+   current did not follow the mirror ratio. Fix: a wider diode (4/2 um, two fingers), whose gate
+   stays between 0.2 and 0.5 V over the corners.
+
+OTA
+---
+
+Open-loop gain short of 60 dB
+   With the input pair at L 0.5 um its output conductance limited the first stage to a gain of
+   about 20 and the OTA to about 58 dB. Fix: the pair at L 1 um, the second-stage PMOS at L 1 um
+   and the output sinks at L 4 um, which gives 64 to 65 dB.
+
+Gain collapse at the top of the swing at slow_cold
+   At 0.9 V out and 1.08 V supply the second-stage PMOS had 0.18 V across it and left
+   saturation, which cost 4 dB of open-loop gain. Fix: the device was widened to 160 um, so it
+   runs in deep weak inversion with a saturation voltage near 0.1 V.
+
+Long sink carried more current than its ratio
+   The L 4 um output sink carried 57 uA instead of 40 uA, because a long device conducts more
+   per W/L than the L 2 um bias diode it mirrors. Fix: the width was set from simulation (24 um).
+
+Benches
+-------
+
+Operating point lands in the latched-off state
+   With gates and outputs at 0 V the amplifier is off, which also solves the DC equations, and
+   the solver found that state. Nodesets did not hold it, and an operating point found by
+   transient (optran) failed at slow_cold and at some codes. Fix: the small-signal benches pin
+   each gate to 0.6 V through a 1e12 H bench inductor, which is open from 10 Hz up, and hold the
+   reset timer capacitors charged to stand for a released reset. The benches print no figure
+   unless the reset is open and the output common mode is within 50 mV of 0.6 V.
