@@ -1,5 +1,5 @@
 * tahr-gain loop gain at the OTA outputs
-.include $ROOT/bench/tahr_gain_open.sp
+.include $ROOT/spice/tahr_gain.sp
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -17,7 +17,7 @@ vg1 g1 0 {0 + 0}
 vg0 g0 0 {0 + 0}
 vrst rst 0 {0 + 0}
 
-x1 inp inn outp outn otap otan vcm ibias g1 g0 rst vdd 0 tahr_gain_open
+x1 inp inn outp outn otap otan vcm ibias g1 g0 rst vdd 0 tahr_gain_core
 
 * loop break: series voltage and shunt current injection
 * antiphase for the differential loop, in phase for the common-mode loop

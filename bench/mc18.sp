@@ -1,12 +1,12 @@
 * tahr-gain mismatch sample at 18 dB
-.include $ROOT/spice/tahr_gain.sp
+.param adc_start=0
+.include $ROOT/bench/tranfix.sp
 
 * supplies and references
 vdd vdd 0 pwl 0 0 10u {vdd}
 vcmr vcmr 0 {0.6 + 0}
 rcm vcmr vcm 100
 ccm vcm 0 10p
-ib vdd ibias dc {10u + 0}
 
 * 0.15 Vpp differential in, 1.2 Vpp out at code 3
 vsp sp vcmr sin(0 37.5m 10k)
@@ -19,23 +19,13 @@ vg1 g1 0 pwl 0 0 10u {vdd}
 vg0 g0 0 pwl 0 0 10u {vdd}
 vrst rst 0 {0 + 0}
 
-x1 inp inn outp outn vcm ibias g1 g0 rst vdd 0 tahr_gain
-
-* load and ADC sampling capacitor in track
-cop outp 0 2p
-con outn 0 2p
-rap outp ap 1k
-ran outn an 1k
-cap ap vcm 1p
-can an vcm 1p
-
 .control
-save v(sp) v(sn) v(outp) v(outn) v(x1.rsf) v(x1.rsv)
+save v(sp) v(sn) v(outp) v(outn) v(x1.xc.rsf) v(x1.xc.rsv)
 tran 0.2u 200u 0 0.1u uic
 
 * offset is held from the reset release, so the reset must be open first
-meas tran rsf_end find v(x1.rsf) at=95u
-meas tran rsv_end find v(x1.rsv) at=95u
+meas tran rsf_end find v(x1.xc.rsf) at=95u
+meas tran rsv_end find v(x1.xc.rsv) at=95u
 if rsf_end gt 0.1 or rsv_end gt 0.1
   echo "mc18: reset still closed at 95 us, no figure"
 else

@@ -6,8 +6,8 @@
 .control
 op
 let vmid = (v(outp) + v(outn)) / 2
-echo "noise18: outputs $&v(outp) $&v(outn), rsv $&v(x1.rsv), rsf $&v(x1.rsf)"
-if v(x1.rsv) gt 0.3 or v(x1.rsf) gt 0.3 or vmid lt 0.55 or vmid gt 0.65
+echo "noise18: outputs $&v(outp) $&v(outn), rsv $&v(x1.xc.rsv), rsf $&v(x1.xc.rsf)"
+if v(x1.xc.rsv) gt 0.3 or v(x1.xc.rsf) gt 0.3 or vmid lt 0.55 or vmid gt 0.65
   echo "noise18: no working operating point, no figure"
 else
   * source resistors are noiseless, so this is the amplifier alone

@@ -28,7 +28,7 @@ con outn 0 2p
 tran 0.2u 100u uic
 meas tran idd avg i(vdd) from=80u to=100u
 meas tran vsupply avg v(vdd) from=80u to=100u
-meas tran rsf_end find v(x1.rsf) at=100u
+meas tran rsf_end find v(x1.xc.rsf) at=100u
 
 * bias source hangs on vdd, so i(vdd) holds it
 let supply_uw = -idd * vsupply * 1e6

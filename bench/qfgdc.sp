@@ -5,10 +5,10 @@
 * spare leak stack on the top's own replica bias, gate side at vcm
 vlg lg 0 {0.6 + 0}
 vlo lo 0 {0.6 + 0}
-xleak lg lo x1.vbl x1.nbl 0 vdd vdd 0 qfg_leak
+xleak lg lo x1.xc.vbl x1.xc.nbl 0 vdd vdd 0 qfg_leak
 
 .control
-save v(outp) v(outn) v(x1.rsv) v(x1.rsf) lgp#branch lgn#branch vlg#branch
+save v(outp) v(outn) v(x1.xc.rsv) v(x1.xc.rsf) lgp#branch lgn#branch vlg#branch
 
 * spare leak output swept over the full swing; the amplifier rides along
 dc vlo 0.3 0.9 0.01
@@ -18,8 +18,8 @@ let ign = abs(lgn#branch)
 let vmid = (v(outp) + v(outn)) / 2
 meas dc outp_v find v(outp) at=0.6
 meas dc vmid_v find vmid at=0.6
-meas dc rsv_v find v(x1.rsv) at=0.6
-meas dc rsf_v find v(x1.rsf) at=0.6
+meas dc rsv_v find v(x1.xc.rsv) at=0.6
+meas dc rsf_v find v(x1.xc.rsf) at=0.6
 meas dc igp_a find igp at=0.6
 meas dc ign_a find ign at=0.6
 meas dc ilo find ileak at=0.59

@@ -162,6 +162,8 @@ def compute(arguments, report):
             raise DataError("--ac needs --code")
         if arguments.window:
             raise DataError("--window is for --tran")
+        if arguments.magnitude:
+            raise DataError("--magnitude is for --tran")
         check_code(arguments.code)
         table = ngdata.read(arguments.ac, [arguments.out, arguments.input])
         report(table.describe())
@@ -211,6 +213,8 @@ def compute(arguments, report):
             )
         figures.append((f"err_db_code{code}", gain - nominal_db(code)))
     largest = worst([value for _, value in figures])
+    if arguments.magnitude:
+        largest = abs(largest)
     return [("err_db", largest)] + figures
 
 
@@ -229,6 +233,9 @@ def parser():
     )
     result.add_argument("--out", default="out", help="output column")
     result.add_argument("--in", dest="input", default="in", help="input column")
+    result.add_argument(
+        "--magnitude", action="store_true", help="tran mode: print the worst error without its sign"
+    )
     return result
 
 

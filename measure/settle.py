@@ -87,7 +87,7 @@ def compute(arguments, report):
         report(f"{name}: settles {value * 1e6:.3f} us after {arguments.after:g} s")
         settle.append(value)
     offsets = [abs(finals[name] - finals[arguments.vcm]) for name in (arguments.outp, arguments.outn)]
-    return [("settle_us", max(settle) * 1e6), ("final_offset_mv", max(offsets) * 1e3)]
+    return [(arguments.figure, max(settle) * 1e6), ("final_offset_mv", max(offsets) * 1e3)]
 
 
 def parser():
@@ -101,6 +101,7 @@ def parser():
     result.add_argument("--outn", default="v(outn)", help="negative output column")
     result.add_argument("--vcm", default="v(vcm)", help="common-mode reference column")
     result.add_argument("--band", type=float, default=BAND_V, help="settling band, V")
+    result.add_argument("--figure", default="settle_us", help="name of the printed settling time")
     result.add_argument("--steady", type=float, default=STEADY_V, help="largest tail movement, V")
     return result
 

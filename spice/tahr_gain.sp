@@ -1,5 +1,11 @@
 * tahr-gain top level
 .subckt tahr_gain inp inn outp outn vcm ibias g1 g0 rst vdd vss
+XC inp inn outp outn outp outn vcm ibias g1 g0 rst vdd vss tahr_gain_core
+.ends tahr_gain
+
+* core with the OTA outputs on pins of their own, so that a loop-gain bench can break
+* the loop there; the top level ties them to outp and outn
+.subckt tahr_gain_core inp inn outp outn otap otan vcm ibias g1 g0 rst vdd vss
 
 * bias and sequencing
 XBIAS ibias nb vdd vss bias
@@ -16,7 +22,7 @@ XLP gp outn vbl nbl rsf rsfb vdd vss qfg_leak
 XLN gn outp vbl nbl rsf rsfb vdd vss qfg_leak
 
 * amplifier
-XOTA gp gn outp outn cmc nb vdd vss ota
+XOTA gp gn otap otan cmc nb vdd vss ota
 XCM outp outn vcm cmc nb vdd vss cmfb
 
 * estimated wire loads
@@ -29,4 +35,4 @@ XWNB nbl vss cparasitic c=10f
 XWCM cmc vss cparasitic c=10f
 XWRV rsv vss cparasitic c=30f     ; control lines along both banks
 XWRF rsf vss cparasitic c=20f
-.ends tahr_gain
+.ends tahr_gain_core

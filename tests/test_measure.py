@@ -486,3 +486,69 @@ def test_settle_never_settles_fails(tmp_path):
     path.write_text(case.table(["time", "v(outp)", "v(outn)", "v(vcm)"],
                                [table.scale, table.column("v(outp)"), outn, table.column("v(vcm)")]))
     refuse("settle", "--tran", path, "--after", 10e-6, "--tail", 1e-6, "--steady", 0.1, reason="outside the band")
+
+
+# gain, worst error without sign
+
+def test_gain_tran_magnitude_drops_sign():
+    figures = measure("gain", "--tran", cases_file("tran_gain.dat"), "--freq", case.TRAN_FREQ_HZ,
+                      *TRAN_WINDOWS, "--magnitude")
+    assert figures["err_db"] == pytest.approx(0.25, abs=1e-4)
+    assert figures["err_db_code0"] == pytest.approx(-0.25, abs=1e-4)
+
+
+def test_gain_ac_magnitude_fails():
+    refuse("gain", "--ac", cases_file("ac_band.dat"), "--code", 3, "--magnitude", reason="--tran")
+
+
+# offset and mismatch pass from a transient
+
+MC_ARGUMENTS = ["--freq", case.TRAN_FREQ_HZ, "--window", *case.MC_WINDOW, "--code", 3]
+
+
+def test_offset_tran_known():
+    figures = measure("offset", "--tran", cases_file("tran_mc.dat"), *MC_ARGUMENTS)
+    expected = (case.MC_OUTP_OFFSET_V - case.MC_OUTN_OFFSET_V) * 1e3
+    assert figures["offset_mv"] == pytest.approx(expected, abs=1e-3)
+    assert figures["err_db"] == pytest.approx(case.MC_ERROR_DB, abs=1e-4)
+    assert figures["pass"] == 1
+
+
+def test_offset_tran_swapped_sides():
+    figures = measure("offset", "--tran", cases_file("tran_mc.dat"), *MC_ARGUMENTS,
+                      "--outp", "v(outn)", "--outn", "v(outp)")
+    expected = (case.MC_OUTN_OFFSET_V - case.MC_OUTP_OFFSET_V) * 1e3
+    assert figures["offset_mv"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_offset_tran_tight_limit_fails_pass():
+    figures = measure("offset", "--tran", cases_file("tran_mc.dat"), *MC_ARGUMENTS,
+                      "--max-offset-mv", 5)
+    assert figures["pass"] == 0
+
+
+@pytest.mark.parametrize("extra, reason", [
+    (["--window", 100e-6, 150e-6], "whole number of periods"),
+    (["--ac", "x.dat"], "drop --ac"),
+])
+def test_offset_tran_refusals(extra, reason):
+    arguments = ["--tran", cases_file("tran_mc.dat"), "--freq", case.TRAN_FREQ_HZ, "--code", 3]
+    if extra[0] != "--window":
+        arguments += ["--window", *case.MC_WINDOW]
+    refuse("offset", *arguments, *extra, reason=reason)
+
+
+def test_offset_tran_missing_file_fails():
+    refuse("offset", "--tran", "tests/cases/missing.dat", *MC_ARGUMENTS)
+
+
+def test_offset_window_without_tran_fails():
+    refuse("offset", "--values", 0.6, 0.6, "--window", 0, 1e-4, reason="--tran")
+
+
+# settle, figure name
+
+def test_settle_figure_name():
+    figures = measure("settle", "--tran", cases_file("tran_settle.dat"), "--after",
+                      case.SETTLE_AFTER_S, "--tail", 10e-6, "--figure", "recover_us")
+    assert "recover_us" in figures and "settle_us" not in figures

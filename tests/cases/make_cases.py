@@ -49,6 +49,12 @@ SETTLE_VCM_V = 0.6
 SETTLE_OUTP = (0.3, 2e-6, 3e-3)
 SETTLE_OUTN = (-0.25, 3e-6, -5e-3)
 
+# mismatch sample: 18 dB sine with an output offset
+MC_OUTP_OFFSET_V = 4e-3
+MC_OUTN_OFFSET_V = -3e-3
+MC_ERROR_DB = -0.12
+MC_WINDOW = (100e-6, 200e-6)
+
 # operating point
 OP_OUTP_V = 0.6123
 OP_OUTN_V = 0.5978
@@ -163,6 +169,16 @@ def tran_cases():
         vcm = SETTLE_VCM_V * numpy.ones_like(time)
         columns = [time, settle_signal(time, *outp), settle_signal(time, *outn), vcm]
         cases[name] = table(["time", "v(outp)", "v(outn)", "v(vcm)"], columns)
+
+    # mismatch sample: offset held by each output, gain error at code 3
+    time = numpy.arange(81) * 2.5e-6
+    source = tran_sine(time, TRAN_INPUT_V)
+    half = 0.5 * TRAN_INPUT_V * 8 * 10 ** (MC_ERROR_DB / 20)
+    outp = tran_sine(time, half, -TRAN_LAG_DEG, 0.6 + MC_OUTP_OFFSET_V)
+    outn = tran_sine(time, -half, -TRAN_LAG_DEG, 0.6 + MC_OUTN_OFFSET_V)
+    cases["tran_mc.dat"] = table(
+        ["time", "v(outp)", "v(outn)", "out", "in"], [time, outp, outn, outp - outn, source]
+    )
     return cases
 
 

@@ -1,34 +1,0 @@
-* tahr-gain with the OTA outputs on their own pins
-* Same netlist as spice/tahr_gain.sp, except that the OTA drives otap/otan, so a loop
-* bench can insert its break sources between them and outp/outn. Keep the two in step.
-.subckt tahr_gain_open inp inn outp outn otap otan vcm ibias g1 g0 rst vdd vss
-
-* bias and sequencing
-XBIAS ibias nb vdd vss bias
-XLB vcm vbl nbl nb vdd vss leak_bias
-XRST rst vcm nb rsv rsvb rsf rsfb vdd vss reset
-XDEC g1 g0 rsf en0 en1 en2 en3 vdd vss gain_decode
-
-* input networks, Cf to the opposite output
-XBP inp vcm gp outn en0 en1 en2 en3 rsv rsvb vdd vss capbank
-XBN inn vcm gn outp en0 en1 en2 en3 rsv rsvb vdd vss capbank
-
-* leak stacks and feedback reset switches
-XLP gp outn vbl nbl rsf rsfb vdd vss qfg_leak
-XLN gn outp vbl nbl rsf rsfb vdd vss qfg_leak
-
-* amplifier, outputs brought out
-XOTA gp gn otap otan cmc nb vdd vss ota
-XCM outp outn vcm cmc nb vdd vss cmfb
-
-* estimated wire loads
-XWGP gp vss cparasitic c=20f
-XWGN gn vss cparasitic c=20f
-XWOP outp vss cparasitic c=40f
-XWON outn vss cparasitic c=40f
-XWVB vbl vss cparasitic c=10f
-XWNB nbl vss cparasitic c=10f
-XWCM cmc vss cparasitic c=10f
-XWRV rsv vss cparasitic c=30f
-XWRF rsf vss cparasitic c=20f
-.ends tahr_gain_open

@@ -1,0 +1,63 @@
+Design notes
+============
+
+These notes give the figures that set the first-cut sizes. Every figure is from the schematic
+with estimated wire loads, simulated by ``signoff sim signoff/tahr_gain.toml BENCH --corner
+CORNER`` on the commit that adds this file.
+
+QFG gate operating point
+------------------------
+
+The qfgdc bench holds each gate at 0.6 V at DC only and reads the current that the hold must
+supply, which is the net DC current of the gate node: input-pair gate tunnelling, less the
+junction leakage of the switches and of the gate-side leak well. A spare leak stack on the
+amplifier's own replica bias gives the leak's I-V with its gate side at 0.6 V and its output
+side swept from 0.3 to 0.9 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+   * - net gate current (pA)
+     - 2.22
+     - 0.66
+     - 0.45
+   * - leak small-signal resistance (Gohm)
+     - 10.4
+     - 14.6
+     - 2.89
+   * - largest leak current, output 0.3 to 0.9 V (pA)
+     - 5.10
+     - 2.83
+     - 22.7
+   * - gate below its output, current times resistance (mV)
+     - 23.1
+     - 9.6
+     - 1.3
+
+The plan's 50 mV bound on the gate drop leaves room for a gate area twice the 12 um2 used, so
+the input pair was sized for open-loop gain (L 1 um) rather than held to the smallest gate.
+The resistance varies five times over the corners, against about 10,000 times for a cut-off
+device, because the stack's replica follows a reference current of 5.7 pA at slow_cold, 10 pA
+at tt and 15 pA at fast_hot.
+
+Leak stack
+----------
+
+The stack has four devices of 0.5/4 um (2 um2 each). The gate-side pair is biased from vbl, one
+replica drop below vcm, and sits in a well tied to the gate. The output-side pair is biased from
+vbo, which a diode-connected copy and an hv current sink hold one replica drop below the
+output; 0.2 pF from the output carries vbo along at signal frequencies. One pair therefore
+limits the current at each polarity of the output swing, and the stack current saturates at
+the reference level instead of growing with the swing.
+
+Reset
+-----
+
+The reset holds phase A while the supply detector, the bias detector or the vcm detector is
+low, or while rst is high, and for a further delay of about 20 us; phase B follows for about
+10 us. During both phases the gain decode drops every bank enable, so all bank sections sit on
+vcm and the charge stored at release holds no sample of the input.
