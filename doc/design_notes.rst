@@ -61,3 +61,38 @@ The reset holds phase A while the supply detector, the bias detector or the vcm 
 low, or while rst is high, and for a further delay of about 20 us; phase B follows for about
 10 us. During both phases the gain decode drops every bank enable, so all bank sections sit on
 vcm and the charge stored at release holds no sample of the input.
+
+Reset checks outside CI
+-----------------------
+
+These runs used throw-away decks of the whole circuit without the ADC clock, with the blocks of
+this commit, once per corner. They are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - slow_cold
+     - fast_hot
+   * - 1 ms supply ramp: reset release, vdd at release
+     - 748 us, 0.90 V
+     - 812 us, 0.88 V
+     - 724 us, 0.96 V
+   * - ibias 100 us after vdd: release after ibias
+     - 28 us
+     - stopped (NaN, see the design failures)
+     - 24 us
+   * - supply dip to 0.7 V
+     - stopped at the power-up release (NaN)
+     - stopped at the power-up release (NaN)
+     - re-armed, released 24 us after vdd recovered
+
+Counting back the 30 us of phases A and B, the supply detector trips near 0.85 to 0.92 V on a
+1 ms ramp, below the intended 0.95 V. The outputs still ended within 5.3 mV of vcm.
+
+Noise of the poly resistors
+---------------------------
+
+The kit's rhigh and rppd resistors make thermal noise in .noise. In a throw-away deck at tt, a
+lone 2.1 Mohm rhigh gave 195 nV/rtHz and a 3.9 kohm rppd 8.1 nV/rtHz, which match 4kTR.

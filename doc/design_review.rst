@@ -38,14 +38,16 @@ Findings of the first review
      - serious
      - Two-phase reset: phase A holds the gates at vcm through transmission gates, phase B
        ties each gate to its output through a weak switch.
-     - startup (vcm at 0.6 V from the first instant, every node at 0 V)
+     - startup (vcm at 0.6 V from the first instant, every node at 0 V); its slow_cold run is
+       pending
    * - R4
      - A timer-only power-on reset releases before the OTA can run on a slow ramp, and does
        not re-arm on a dip.
      - serious
      - Release needs a supply detector (about 0.95 V), a bias detector, a vcm detector and a
        delay; the detectors re-arm phase A whenever an input drops.
-     - startup; 1 ms ramp, late ibias and a 0.7 V dip run once at each corner outside CI
+     - startup; a 1 ms ramp, a late ibias and a 0.7 V dip were run once at each corner
+       outside CI (Design notes, Reset checks outside CI; some of those runs stopped)
    * - R5
      - A low-resistance feedback reset switch leaves 5 to 31 deg of phase margin in phase B.
      - serious
@@ -110,7 +112,7 @@ Cases of the second review
      - serious
      - startup prints no figure unless both outputs end within 30 mV of vcm, both reset
        switches are open and a 10 kHz input is amplified at the nominal gain.
-     - startup
+     - startup; its slow_cold run is pending
    * - 4
      - The reset can release before vcm arrives and leave the gates near 0 V.
      - serious

@@ -58,3 +58,34 @@ Operating point lands in the latched-off state
    each gate to 0.6 V through a 1e12 H bench inductor, which is open from 10 Hz up, and hold the
    reset timer capacitors charged to stand for a released reset. The benches print no figure
    unless the reset is open and the output common mode is within 50 mV of 0.6 V.
+
+Transient benches
+-----------------
+
+Hard ADC switches stop the simulator
+   The ADC sampling model first used ngspice ``sw`` switches. Their abrupt conductance steps
+   cost about 100 time steps per microsecond and stopped one run with a timestep failure. Fix:
+   the bench's track and clear switches are smooth conductances driven by one clock.
+
+A failed measurement took the passing branch
+   In ngspice's control language a ``let`` on a missing vector is skipped and an ``if`` on it
+   takes the ``else`` branch, and vectors of the first plot vanish after ``linearize``. A bench
+   could therefore write its data although the reset check had failed. Fix: each check vector
+   is set to failing first and carried to later plots by the plot's name.
+
+NaN at reset edges at slow_cold (open)
+   Some transient runs stop with "timestep too small" at a reset edge: phase A or B ending, or
+   the supply detector tripping. With ngspice's debug output on, the failing Newton iterations
+   show a NaN in every node, so a device evaluation returns NaN. The stop then repeats down to
+   the smallest step. The node that the message names is the first node of the netlist and says
+   nothing about the cause. The failure is repeatable for one netlist and moves with any change.
+   It hits about one run in ten of the 100-sample mismatch run at slow_cold, and some nominal
+   runs of the reset block at every corner when the supply ramp time is varied. On the reset
+   block alone it was traced to the supply detector: without the detector 0 of 96 ramps failed,
+   against 9 of 96 with it, and a 0.1 pF capacitor on each detector node brought that to 2 of 96.
+   On the mismatch run, KLU (8 of 100 failing), rshunt of 1e15 ohm (15), cshunt of 10 fF (11),
+   a looser reltol and a smaller step limit did not remove it. On the reset block alone, cshunt
+   of 10 fF and a 20 ns step limit cut the rate to 0 and 1 of 96; they were not tried on the
+   other benches. The kit's PSP models are compiled with OpenVAF without voltage limiting, which
+   is the suspected cause; it was not confirmed. The rows hit are listed in signoff/pending with
+   the figures of the runs that finished.
