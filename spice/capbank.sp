@@ -1,6 +1,4 @@
 * tahr-gain input capacitor bank
-* Every section sits on vcm while en0 is low (reset phases A and B), so the charge
-* stored at release holds no sample of the input; selected sections then return to in.
 .subckt capbank in vcm top fb en0 en1 en2 en3 rsv rsvb vdd vss
 
 * local enable complements
@@ -10,6 +8,8 @@ XI2 en2b en2 vdd vss sg13g2_inv_1
 XI3 en3b en3 vdd vss sg13g2_inv_1
 
 * section 0, 1 unit
+* Every section, this one too, parks on vcm while en0 is low during reset, so the charge
+* stored at release holds no sample of the input.
 XN0I in en0 b0 vss sg13_lv_nmos w=2u l=0.5u       ; long L, VT low enough at ss -40 C
 XP0I in en0b b0 vdd sg13_lv_pmos w=4u l=0.5u      ; 2.5 kohm tt, 7.9 kohm ss with XN0I
 XN0V vcm en0b b0 vss sg13_lv_nmos w=2u l=0.5u

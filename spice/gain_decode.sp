@@ -1,8 +1,7 @@
 * tahr-gain gain decode
-* en0 drops during reset, so the bank parks every section on vcm.
 .subckt gain_decode g1 g0 rsf en0 en1 en2 en3 vdd vss
 
-* run enable
+* run enable, low during reset so the bank parks every section on vcm
 XIR en0 rsf vdd vss sg13g2_inv_1
 
 * section enables

@@ -1,8 +1,7 @@
 * tahr-gain two-stage Miller OTA
-* gp up -> x1 down -> outp up; close the loop gp->Cf->outn.
-* pb is derived inside from nb, so the OTA needs no PMOS bias port.
 .subckt ota gp gn outp outn cmc nb vdd vss
-* input pair
+
+* input pair; outp rises with gp, so Cf from gp goes to outn
 XM1 x1 gp ts vss sg13_lv_nmos w=12u l=1u ng=4          ; 10 uA, gm/Id 19; L 1u halves gds, 12 um2 within gate-current budget
 XM2 x2 gn ts vss sg13_lv_nmos w=12u l=1u ng=4          ; matched to XM1
 XM0 ts nb vss vss sg13_lv_nmos w=8u l=2u ng=2          ; 20 uA tail, 2x bias reference
@@ -11,7 +10,7 @@ XM3A x1 pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2         ; 5 uA fixed half, long L
 XM3B x1 cmc vdd vdd sg13_lv_pmos w=8u l=2u ng=2        ; 5 uA CMFB-controlled half
 XM4A x2 pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2         ; matched to XM3A
 XM4B x2 cmc vdd vdd sg13_lv_pmos w=8u l=2u ng=2        ; matched to XM3B
-* PMOS bias for fixed loads
+* PMOS bias for fixed loads, made here from nb
 XM9 pb nb vss vss sg13_lv_nmos w=2u l=2u ng=1          ; 5 uA, half bias reference
 XM10 pb pb vdd vdd sg13_lv_pmos w=8u l=2u ng=2         ; diode, same unit as loads
 * second stage
