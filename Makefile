@@ -29,7 +29,7 @@ check: build test signoff
 # main job: whole-circuit transient at typical through all four codes
 func:
 	signoff sim $(CONFIG) func --corner tt --out build/func
-	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func_wave.dat build/func_tt.png
+	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func.dat build/func_tt.png
 
 clean:
 	rm -rf build
