@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while designing the first cut, with its cause and the fix that the
-design or the benches now carry.
+design or the benches now carry. Every figure is from a schematic simulation: from the bench
+named beside it (qfgdc, mc18 and the others in bench/, run with signoff sim), or else from a
+throw-away deck of the block at the corner given, which is not kept in the repository.
 
 Leak stack
 ----------
