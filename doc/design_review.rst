@@ -95,7 +95,7 @@ Cases of the second review
      - covered by
    * - 1
      - Leak devices sharing one gate bias act as one long device, so a 0.3 V positive swing
-       raises the stack current exponentially (45 nA at tt was simulated on that first cut).
+       raises the stack current exponentially (45 nA at tt, schematic, in a throw-away deck of that first cut).
      - serious
      - The output-side pair takes its gates from a tracking bias one replica drop below the
        output, so one half of the stack limits the current at each polarity (5 pA at tt,
