@@ -1,33 +1,52 @@
 # tahr-gain
 
 CONFIG := signoff/tahr_gain.toml
+CORE := signoff/core.toml
 PYTHON ?= python3
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all build test signoff check func clean
+.PHONY: all deps build test layout signoff check func plots robust crossings clean
 
 all: check
 
+# Python packages, one list for every target
+deps:
+	@echo "deps: installing requirements.txt"
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt 2>/dev/null \
+	  || $(PYTHON) -m pip install --quiet --disable-pip-version-check --break-system-packages -r requirements.txt
+
 # tools and configuration
-build:
+build: deps
 	@echo "build: checking tools"
 	@command -v ngspice >/dev/null || { echo "build: ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "build: signoff not found"; exit 1; }
-	@$(PYTHON) -c "import numpy" || { echo "build: numpy not found"; exit 1; }
+	@command -v $(KLAYOUT) >/dev/null || { echo "build: klayout not found"; exit 1; }
+	@$(PYTHON) -c "import numpy, scipy" || { echo "build: numpy or scipy not found"; exit 1; }
 	@echo "build: reading $(CONFIG)"
 	signoff validate $(CONFIG)
 
+# drawn core, one script a cell
+layout: $(CELLS_DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	@echo "layout: drawing $*"
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
+
 # measurement script tests
-test:
+test: deps
 	$(PYTHON) -m pytest -v tests
 
 # whole sign-off run, every bench at its corners
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 check: build test signoff
 
 # main job: whole-circuit transient at typical through all four codes
-func:
+func: deps
 	signoff sim $(CONFIG) func --corner tt --out build/func
 	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func.dat build/func_tt.png
 
