@@ -1,4 +1,4 @@
-* tahr-gain start-up with vcm present from the first instant
+* tahr-gain start-up under signal
 .param adc_start=0
 .include $ROOT/bench/tranfix.sp
 
@@ -8,8 +8,8 @@ vcmr vcmr 0 {0.6 + 0}
 rcm vcmr vcm 100
 ccm vcm 0 10p
 
-* inputs on vcm, then a 20 mV peak differential sine from 250 us
-vsp sp vcmr sin(0 10m 10k 250u)
+* 0.15 Vpp differential in from the first instant, 1.2 Vpp out at code 3
+vsp sp vcmr sin(0 37.5m 10k)
 esn sn vcmr sp vcmr -1
 rip sp inp 1k
 rin sn inn 1k
@@ -21,9 +21,9 @@ vrst rst 0 {0 + 0}
 
 .control
 save v(sp) v(sn) v(ap) v(an) v(vcm) v(x1.xc.rsv) v(x1.xc.rsf)
-tran 1u 350u 0 1u uic
-meas tran rsv_end find v(x1.xc.rsv) at=349u
-meas tran rsf_end find v(x1.xc.rsf) at=349u
+tran 1u 450u 0 1u uic
+meas tran rsv_end find v(x1.xc.rsv) at=449u
+meas tran rsf_end find v(x1.xc.rsf) at=449u
 meas tran rsf_fall when v(x1.xc.rsf)=0.5 fall=1
 let release_us = 1e6 * rsf_fall
 print release_us
@@ -41,43 +41,33 @@ let ref = v(vcm)
 linearize in out outp outn ref
 set held = $curplot
 
-* final outputs against vcm, 230 to 250 us
-let offp = abs(mean(outp[230,250]) - mean(ref[230,250]))
-let offn = abs(mean(outn[230,250]) - mean(ref[230,250]))
+* final outputs against vcm over the last two periods, 250 to 450 us
+let offp = abs(mean(outp[250,449]) - mean(ref[250,449]))
+let offn = abs(mean(outn[250,449]) - mean(ref[250,449]))
 let final_mv = 1000 * offp
 if offn gt offp
   let final_mv = 1000 * offn
 end
 
-* gain of the small sine over one whole period, 250 to 349 us
-let phase = 2 * pi * 10k * time[250,349]
-let inr = mean(in[250,349] * sin(phase))
-let ini = mean(in[250,349] * cos(phase))
-let outr = mean(out[250,349] * sin(phase))
-let outi = mean(out[250,349] * cos(phase))
+* gain over the last period, 350 to 449 us
+let phase = 2 * pi * 10k * time[350,449]
+let inr = mean(in[350,449] * sin(phase))
+let ini = mean(in[350,449] * cos(phase))
+let outr = mean(out[350,449] * sin(phase))
+let outi = mean(out[350,449] * cos(phase))
 let gain_db = 10 * log10((outr^2 + outi^2) / (inr^2 + ini^2))
-let small_err_db = gain_db - 20 * log10(8)
-print final_mv small_err_db
+let final_err_db = gain_db - 20 * log10(8)
+print final_mv final_err_db
 
-* settling record up to 250 us, written only when every check passes
+* settling record, written only when every check passes
 let bad = 1
-let bad = {$traced}.resetbad + (final_mv gt 30) + (abs(small_err_db) gt 0.5)
+let bad = {$traced}.resetbad + (final_mv gt 30) + (abs(final_err_db) gt 0.5)
 if bad ne 0
   echo "no settle_us: the reset did not release, the outputs ended away from vcm, or the gain is off"
 else
-  let time_cut = time[0,250]
-  let outp_cut = outp[0,250]
-  let outn_cut = outn[0,250]
-  let ref_cut = ref[0,250]
-  setplot new
-  let time = {$held}.time_cut
-  let outp = {$held}.outp_cut
-  let outn = {$held}.outn_cut
-  let vcm = {$held}.ref_cut
-  setscale time
   set wr_singlescale
   set wr_vecnames
-  wrdata startup.dat outp outn vcm
+  wrdata startup.dat outp outn ref
 end
 .endc
 .end

@@ -5,6 +5,8 @@ import math
 import sys
 
 import numpy
+import scipy.interpolate
+import scipy.optimize
 
 import gain
 import ngdata
@@ -20,19 +22,23 @@ def crossing(frequency, response, at_hz, upward, path="input"):
     searching up (upward) or down from at_hz; None if it never does."""
     reference = gain.magnitude_at(frequency, response, at_hz, path)
     relative = 20.0 * numpy.log10(numpy.abs(response) / reference)
+    log_frequency = numpy.log10(frequency)
     if upward:
         order = numpy.flatnonzero(frequency > at_hz)
     else:
         order = numpy.flatnonzero(frequency < at_hz)[::-1]
-    previous_x, previous_y = math.log10(at_hz), 0.0
+
+    # first sweep point past the drop, then the root of a shape-preserving
+    # interpolant of dB against log frequency between it and its neighbour
+    curve = scipy.interpolate.PchipInterpolator(log_frequency, relative - DROP_DB)
+    previous_x = math.log10(at_hz)
     for index in order:
-        x = math.log10(frequency[index])
-        y = relative[index]
-        if y <= DROP_DB:
-            # dB linear in log frequency
-            x = previous_x + (DROP_DB - previous_y) * (x - previous_x) / (y - previous_y)
-            return 10.0**x
-        previous_x, previous_y = x, y
+        x = log_frequency[index]
+        if relative[index] <= DROP_DB:
+            if curve(previous_x) <= 0:
+                return 10.0**x
+            return 10.0 ** scipy.optimize.brentq(curve, min(previous_x, x), max(previous_x, x), xtol=1e-9)
+        previous_x = x
     return None
 
 

@@ -5,6 +5,7 @@ import math
 import sys
 
 import numpy
+import scipy.linalg
 
 import ngdata
 from ngdata import DataError
@@ -104,7 +105,7 @@ def fit_sine(time, values, frequency, t0, t1):
     root = numpy.sqrt(weights)
     angle = 2 * math.pi * frequency * t
     basis = numpy.column_stack([numpy.ones_like(t), numpy.sin(angle), numpy.cos(angle)])
-    solution, _, rank, _ = numpy.linalg.lstsq(basis * root[:, None], v * root, rcond=None)
+    solution, _, rank, _ = scipy.linalg.lstsq(basis * root[:, None], v * root)
     if rank < 3:
         raise DataError("sine fit is singular; window too short")
     _, sine, cosine = solution

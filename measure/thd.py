@@ -5,6 +5,7 @@ import math
 import sys
 
 import numpy
+import scipy.fft
 
 import ngdata
 from ngdata import DataError
@@ -42,7 +43,7 @@ def amplitude(spectrum, index, count):
 def distortion(samples, cycles):
     """(THD in dBc, fundamental peak amplitude) of a coherent record."""
     count = len(samples)
-    spectrum = numpy.fft.rfft(samples - numpy.mean(samples))
+    spectrum = scipy.fft.rfft(samples - numpy.mean(samples))
     fundamental = amplitude(spectrum, cycles, count)
     if fundamental <= 0:
         raise DataError("no fundamental in the record")

@@ -478,6 +478,30 @@ def test_settle_refusals():
     refuse("settle", "--tran", path, "--after", 10e-6, "--tail", 10e-6, "--band", 0, reason="above 0")
 
 
+def test_settle_periodic_waveform():
+    figures = measure("settle", "--tran", cases_file("tran_settle_periodic.dat"), "--after",
+                      case.SETTLE_AFTER_S, "--tail", 20e-6, "--period", case.PERIODIC_PERIOD_S,
+                      "--harmonics", 3)
+    slow = max(settle_time(*case.SETTLE_OUTP), settle_time(*case.SETTLE_OUTN))
+    assert figures["settle_us"] == pytest.approx(slow * 1e6, abs=0.1)
+    largest = max(abs(case.SETTLE_OUTP[2]), abs(case.SETTLE_OUTN[2]))
+    assert figures["final_offset_mv"] == pytest.approx(largest * 1e3, abs=0.01)
+
+
+def test_settle_periodic_refusals():
+    path = cases_file("tran_settle_periodic.dat")
+    common = ["--tran", path, "--after", case.SETTLE_AFTER_S, "--harmonics", 3]
+    refuse("settle", *common, "--tail", 15e-6, "--period", 10e-6, reason="whole number")
+    refuse("settle", *common, "--tail", 40e-6, "--period", 10e-6, reason="not periodic")
+    refuse("settle", *common, "--tail", 20e-6, "--period", 7e-6, reason="not")
+
+
+def test_settle_periodic_needs_the_sine_taken_out():
+    # the constant-final mode sees the sine as movement
+    refuse("settle", "--tran", cases_file("tran_settle_periodic.dat"), "--after", case.SETTLE_AFTER_S,
+           "--tail", 20e-6, reason="not steady")
+
+
 def test_settle_never_settles_fails(tmp_path):
     table = ngdata.read(cases_file("tran_settle.dat"))
     outn = table.column("v(outn)").copy()

@@ -49,6 +49,11 @@ SETTLE_VCM_V = 0.6
 SETTLE_OUTP = (0.3, 2e-6, 3e-3)
 SETTLE_OUTN = (-0.25, 3e-6, -5e-3)
 
+# start-up under a signal: the same decays on a periodic waveform
+PERIODIC_PERIOD_S = 10e-6
+PERIODIC_PEAK_V = 0.2
+PERIODIC_H3_V = 0.02
+
 # mismatch sample: 18 dB sine with an output offset
 MC_OUTP_OFFSET_V = 4e-3
 MC_OUTN_OFFSET_V = -3e-3
@@ -169,6 +174,10 @@ def tran_cases():
         vcm = SETTLE_VCM_V * numpy.ones_like(time)
         columns = [time, settle_signal(time, *outp), settle_signal(time, *outn), vcm]
         cases[name] = table(["time", "v(outp)", "v(outn)", "v(vcm)"], columns)
+    time = numpy.arange(101) * 0.6e-6
+    vcm = SETTLE_VCM_V * numpy.ones_like(time)
+    columns = [time, periodic_signal(time, 1, *SETTLE_OUTP), periodic_signal(time, -1, *SETTLE_OUTN), vcm]
+    cases["tran_settle_periodic.dat"] = table(["time", "v(outp)", "v(outn)", "v(vcm)"], columns)
 
     # mismatch sample: offset held by each output, gain error at code 3
     time = numpy.arange(81) * 2.5e-6
@@ -196,6 +205,13 @@ def settle_signal(time, step, tau, offset):
     after = numpy.clip(time - SETTLE_AFTER_S, 0, None)
     ramp = (final + step) * time / SETTLE_AFTER_S
     return numpy.where(time < SETTLE_AFTER_S, ramp, final + step * numpy.exp(-after / tau))
+
+
+def periodic_signal(time, sign, step, tau, offset):
+    """settle_signal with a sine and its third harmonic on top."""
+    angle = 2 * math.pi * time / PERIODIC_PERIOD_S
+    wave = PERIODIC_PEAK_V * numpy.sin(angle) + PERIODIC_H3_V * numpy.sin(3 * angle + 0.4)
+    return settle_signal(time, step, tau, offset) + sign * wave
 
 
 def other_cases():

@@ -28,6 +28,7 @@ python3 tests/cases/make_cases.py
 | tran_thd.dat | 1.2 Vpp at 7/64 MHz, h2 at -60 dBc, h5 at -66 dBc (folds to bin 29) | THD -59.03 dBc |
 | tran_thd_coarse.dat | the same, 2 us steps | refused |
 | tran_settle.dat | outp +0.3 V, tau 2 us, final +3 mV; outn -0.25 V, tau 3 us, final -5 mV | settle |
+| tran_settle_periodic.dat | tran_settle.dat plus a 100 kHz sine of 0.2 V peak and its third harmonic, opposite on outn | settle to a periodic waveform |
 | tran_settle_swap.dat | the same with outp and outn swapped | worst side in both orders |
 | op_offset.dat | outp 0.6123 V, outn 0.5978 V | offset +14.5 mV |
 | op_two_rows.dat | two rows | refused |
