@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout signoff check func plots robust crossings clean
+.PHONY: all deps build test layout rules signoff check func plots clean
 
 all: check
 
@@ -35,6 +35,13 @@ build/gds/%.gds: layout/%.py
 	@echo "layout: drawing $*"
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
 
+# own measure of LU.b and the wide-line space, beside the kit's DRC
+rules: layout
+	@for cell in $(CELLS_DRAWN); do \
+	  echo "rules: $$cell"; \
+	  $(PYTHON) measure/layout_rules.py build/gds/$$cell.gds --cell $$cell || exit 1; \
+	done
+
 # measurement script tests
 test: deps
 	$(PYTHON) -m pytest -v tests
@@ -43,7 +50,7 @@ test: deps
 signoff: layout
 	signoff run $(CONFIG)
 
-check: build test signoff
+check: build test rules signoff
 
 # main job: whole-circuit transient at typical through all four codes
 func: deps
