@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots clean
+.PHONY: all deps build test layout rules signoff check func plots crossings clean
 
 all: check
 
@@ -56,6 +56,10 @@ check: build test rules signoff
 func: deps
 	signoff sim $(CONFIG) func --corner tt --out build/func
 	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func.dat build/func_tt.png
+
+# corner crossings outside CI, recorded in the design notes
+crossings: deps
+	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build
