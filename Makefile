@@ -57,6 +57,13 @@ func: deps
 	signoff sim $(CONFIG) func --corner tt --out build/func
 	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func.dat build/func_tt.png
 
+# pictures of the drawn cells for the documents
+plots: layout
+	@for cell in $(CELLS_DRAWN); do \
+	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r scripts/plot_layout.py -rd gds=build/gds/$$cell.gds \
+	    -rd png=doc/layout_$$cell.png || exit 1; \
+	done
+
 # corner crossings outside CI, recorded in the design notes
 crossings: deps
 	$(PYTHON) scripts/crossings.py
