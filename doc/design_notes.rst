@@ -96,3 +96,63 @@ Noise of the poly resistors
 
 The kit's rhigh and rppd resistors make thermal noise in .noise. In a throw-away deck at tt, a
 lone 2.1 Mohm rhigh gave 195 nV/rtHz and a 3.9 kohm rppd 8.1 nV/rtHz, which match 4kTR.
+
+OTA gain-bandwidth
+------------------
+
+The loop crossover is set by the input pair's gm over the Miller capacitor, with the feedback
+factor near 0.1 at every code. At slow_hot the input pair runs in moderate inversion at 10 uA a
+side, and its gm at fixed current falls as UT rises, so bw18 gave 1.07 MHz there with Cc of
+2 pF. The second pole lay far above the crossover (loop0 phase margin 90.5 deg at slow_hot), so
+Cc was cut to 1.35 pF and no current or device was changed. Power, noise, the gate area and the
+open-loop gain therefore stay where they were.
+
+The figures below are from the schematic with estimated wire loads, each from
+``signoff sim signoff/tahr_gain.toml BENCH --corner CORNER`` (gain with ``--at code=N``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - bw18, bandwidth at 18 dB (MHz)
+     - 2.08
+     - 2.00
+     - 1.54
+     - 2.14
+   * - loop0, phase margin (deg)
+     - 86.4
+     - 92.5
+     - 88.8
+     - 83.9
+   * - loopcm, phase margin (deg)
+     - 69.9
+     - 74.9
+     - 72.4
+     - 64.0
+   * - loopreset, phase margin (deg)
+     - 82.0
+     - 90.6
+     - 86.4
+     - 77.8
+   * - gain, worst error over codes 0 to 3 (dB)
+     - -0.050
+     - -0.051
+     - -0.067
+     - -0.065
+   * - noise18, input noise (uVrms)
+     - 30.4
+     - 26.3
+     - 36.8
+     - 36.0
+   * - qfgdc, gate drop (mV)
+     - 23.1
+     - 9.6
+     - 22.1
+     - 1.3
+
+With Cc of 1.35 pF, thd12 at slow_cold gives -75.2 dBc and power at tt 150.6 uW. Cc of 1.2 pF
+would give 1.72 MHz at slow_hot, with the common-mode phase margin at fast_hot down to 61.8 deg.

@@ -91,3 +91,18 @@ NaN at reset edges at slow_cold (open)
    other benches. The kit's PSP models are compiled with OpenVAF without voltage limiting, which
    is the suspected cause; it was not confirmed. The rows hit are listed in signoff/pending with
    the figures of the runs that finished.
+
+OTA gain-bandwidth
+------------------
+
+Bandwidth at 18 dB short of margin at slow_hot
+   bw18 gave 1.07 MHz at slow_hot (ss, 1.08 V, 85 C), 7 % above its 1 MHz limit before any
+   wiring is extracted, because the input pair's gm at 10 uA falls as UT rises. Fix: Cc from
+   2 pF to 1.35 pF, which gives 1.54 MHz with the loop0 phase margin at 88.8 deg (bw18, loop0).
+
+Power bench stopped with a Miller capacitor of 1.40 pF
+   With Cc of 1.40 pF the power bench at tt stopped with "Timestep too small; time = 2.69941e-05
+   ... trouble with node vcm" during the reset, and printed supply_uw = 0 because its check of
+   the reset took the passing branch when the measure failed. With 1.35 pF and 1.45 pF it
+   finished at 150.6 uW. This is the NaN at reset edges above, which moves with any change of
+   the netlist.
