@@ -156,3 +156,123 @@ The figures below are from the schematic with estimated wire loads, each from
 
 With Cc of 1.35 pF, thd12 at slow_cold gives -75.2 dBc and power at tt 150.6 uW. Cc of 1.2 pF
 would give 1.72 MHz at slow_hot, with the common-mode phase margin at fast_hot down to 61.8 deg.
+
+OTA layout
+----------
+
+``layout/ota.py`` draws the cell ota from the kit's PCells (SG13_dev nmos, pmos, rppd, cmim,
+ptap1 and ntap1), placed one at a time, and wires them by hand on Metal1 to Metal5 and
+TopMetal1. You build it with ``make build/gds/ota.gds``. Every finger count is that of
+``spice/ota.sp``; a device is only split into units that the LVS merges back.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - arrangement, left to right
+   * - input pair
+     - XM1, XM2: two units of 2 fingers each (3/1 um a finger)
+     - dummy, XM1, XM2, XM2, XM1, dummy (common centroid; dummies tied to vss)
+   * - output sinks, tail, pb sink
+     - XM7, XM8: two units of 2 fingers each (6/4 um); XM0; XM9
+     - XM9, XM7, XM8, XM8, XM7, XM0
+   * - first-stage loads
+     - XM3A, XM3B, XM4A, XM4B, XM10: one finger a unit (4/2 um)
+     - XM10, 3A, 4A, 3B, 4B, 4B, 3B, 4A, 3A, XM10
+   * - second stage
+     - XM5, XM6: four units of 4 fingers each (10/1 um)
+     - XM5, XM6, XM6, XM5, XM5, XM6, XM6, XM5
+   * - compensation
+     - XRZ1 and XCC1 left, XRZ2 and XCC2 right
+     - mirrored about the cell's vertical axis
+
+The two NMOS groups sit in one ptap1 ring with a tie row between them, and the two PMOS groups
+in one n-well with an ntap1 ring and a tie row between them. Each Miller capacitor has its top
+plate (TopMetal1) on the resistor and its bottom plate (Metal5) on the output, so the bottom
+plate's capacitance to the substrate loads the output and not the first stage. Ports are
+labelled on Metal1 (gp, gn, cmc, nb, vdd, vss) and Metal3 (outp, outn). The cell is
+5725 um2.
+
+Extracted capacitance (wiring only; device junctions and gates are in the models):
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - total (fF)
+     - largest parts (fF)
+   * - gp, gn
+     - 4.7, 3.8
+     - vss 3.1 and 2.3, ts 0.7 and 0.5
+   * - x1, x2 (first-stage outputs)
+     - 53.2, 50.9
+     - vdd 30.1 and 30.9, own output 6.6 and 7.3, each other 4.7
+   * - outp, outn
+     - 39.6, 37.6
+     - vss 14.4 and 14.5, vdd 8.7 and 7.8, each other 2.8
+
+The gp strip runs under both outer pair units, so gp carries 0.9 fF more than gn, which is
+under 0.01 % of the 10 pF gate node. Magic gives each resistor body a net of its own, with
+2.7 fF to vss, that is not joined to the resistor's ends.
+
+With the layout key in ``signoff/tahr_gain.toml`` every row simulates this extraction in
+place of the OTA's schematic, and the other blocks stay schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, extracted OTA
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - bw18, bandwidth at 18 dB (MHz)
+     - 2.08
+     - 2.00
+     - 1.54
+     - 2.14
+   * - loop0, phase margin (deg)
+     - 86.3
+     - 92.4
+     - 88.7
+     - 83.8
+   * - loopcm, phase margin (deg)
+     - 69.8
+     - 74.8
+     - 72.3
+     - 63.9
+   * - loopreset, phase margin (deg)
+     - 81.9
+     - 90.5
+     - 86.3
+     - 77.7
+   * - gain, worst error over codes 0 to 3 (dB)
+     - -0.050
+     - -0.051
+     - -0.067
+     - -0.065
+   * - noise18, input noise (uVrms)
+     - 30.4
+     - 26.3
+     - 36.8
+     - 36.0
+   * - qfgdc, gate drop (mV)
+     - 22.9
+     - 9.5
+     - 22.2
+     - 3.3
+   * - otagbw, open-loop unity-gain frequency, 4.1 pF a side (MHz)
+     - 15.8
+     - 19.5
+     - 12.5
+     - 14.0
+
+thd12 at slow_cold gives -76.1 dBc and power at tt 150.6 uW with the extracted OTA. The
+otagbw figures come from ``signoff sim signoff/core.toml otagbw --corner CORNER``. That bench
+holds the output common mode with the CMFB block, whose loop does not act on the
+differential signal; the OTA alone has 52 to 61 deg of phase margin at its own unity-gain
+frequency, against 84 deg or more in the amplifier's loop (feedback factor near 0.1). At
+fast_hot the net gate current in qfgdc rose from 0.45 pA (schematic) to 1.15 pA (extracted
+OTA); a throw-away deck of one four-finger device against four single fingers gave the same
+gate current, so that is not the cause, and the cause was not traced.

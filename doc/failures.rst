@@ -106,3 +106,21 @@ Power bench stopped with a Miller capacitor of 1.40 pF
    the reset took the passing branch when the measure failed. With 1.35 pF and 1.45 pF it
    finished at 150.6 uW. This is the NaN at reset edges above, which moves with any change of
    the netlist.
+
+OTA layout
+----------
+
+These failures came from ``signoff run signoff/core.toml --only drc,lvs,pex`` on the first
+draw of ``layout/ota.py``. LVS matched on the first draw.
+
+pSD gap between tie segments
+   Each side of a ptap1 ring is a PCell of its own, 0.3 um apart on Activ, so their pSD lay
+   0.24 um apart (pSD.b, 0.31 um, 6 places). Fix: a pSD rectangle bridges each joint.
+
+Via stack pads under the minimum area
+   The stack from the resistor to TopMetal1 had pads of 0.32 um square, 0.10 um2 on Metal2 to
+   Metal4 against 0.144 um2 (M2.d, M3.d, M4.d). Fix: stacked pads of 0.4 um square.
+
+TopVia1 cuts too close
+   Two TopVia1 cuts 0.38 um apart failed TV1.b (0.42 um). Fix: cuts 0.48 um apart, with the
+   Metal5 pad widened to keep 0.1 um of enclosure.

@@ -101,8 +101,8 @@ def track(x1, x2, y, width=0.3):
     rect("Metal2", x1, y - width / 2, x2, y + width / 2)
 
 
-def tap_columns(unit, which, y):
-    for x in which:
+def vias(xs, y):
+    for x in xs:
         via(1, x, y)
 
 
@@ -124,8 +124,8 @@ def tie_ring(kind, x1, y1, x2, y2, middles=()):
             rect("pSD", x2 - 1.4, y - 0.03, x2 - 0.9, y + 1.03)
 
 
+# units left to right about x = centre, those right of it mirrored
 def row(units, gap, y, centre=0.0):
-    """Place MOS units left to right, centred on x = centre; units on the right of the axis are mirrored."""
     widths = [width_of(*u[:4]) for u in units]
     total = sum(widths) + gap * (len(units) - 1)
     x = centre - total / 2
@@ -156,8 +156,8 @@ label("Metal1", "nb", 0.0, nb_y)
 VSS_A, PB_A, OUTP_A, OUTN_A = YA + 0.7, YA + 1.6, YA + 2.6, YA + 3.6
 track(-RING + 0.5, RING - 0.5, VSS_A, 0.5)
 for u in row_a + [xm0]:
-    tap_columns(u, u["columns"][0::2], VSS_A)
-tap_columns(xm9, [xm9["columns"][0]], VSS_A)
+    vias(u["columns"][0::2], VSS_A)
+vias([xm9["columns"][0]], VSS_A)
 for x in (-RING + 0.5, RING - 0.5):
     via(1, x, VSS_A)
 track(-CH_PB, xm9["columns"][1], PB_A)
@@ -201,7 +201,7 @@ for u in dummies:
         via(1, x, VSS_B)
 track(pair_a[0]["columns"][0], TS_X, TS_B)
 for u in pair_a + pair_b:
-    tap_columns(u, u["columns"][0::2], TS_B)
+    vias(u["columns"][0::2], TS_B)
 via(2, TS_X, TS_B)
 rect("Metal3", TS_X - 0.2, OUTP_A, TS_X + 0.2, TS_B)
 track(-CH_X1, pair_a[1]["columns"][1], X1_B)
@@ -269,11 +269,11 @@ for x in (-RING + 0.5, RING - 0.5):
 track(-CH_OUT, out_a[-1]["columns"][3], OUTP_D, 0.5)
 track(out_b[0]["columns"][1], CH_OUT, OUTN_D, 0.5)
 for u in row_d:
-    tap_columns(u, u["columns"][0::2], VDD_D)
+    vias(u["columns"][0::2], VDD_D)
 for u in out_a:
-    tap_columns(u, u["columns"][1::2], OUTP_D)
+    vias(u["columns"][1::2], OUTP_D)
 for u in out_b:
-    tap_columns(u, u["columns"][1::2], OUTN_D)
+    vias(u["columns"][1::2], OUTN_D)
 
 rect("NWell", -RING - 0.3, YC - 2.8, RING + 0.3, YD + 13.3)
 tie_ring("ntap1", -RING, YC - 2.2, RING, YD + 12.6, middles=(YD - 2.2,))
