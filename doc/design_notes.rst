@@ -271,8 +271,10 @@ place of the OTA's schematic, and the other blocks stay schematic.
 thd12 at slow_cold gives -76.1 dBc and power at tt 150.6 uW with the extracted OTA. The
 otagbw figures come from ``signoff sim signoff/core.toml otagbw --corner CORNER``. That bench
 holds the output common mode with the CMFB block, whose loop does not act on the
-differential signal; the OTA alone has 52 to 61 deg of phase margin at its own unity-gain
+differential signal. The OTA alone has 45 to 61 deg of phase margin at its own unity-gain
 frequency, against 84 deg or more in the amplifier's loop (feedback factor near 0.1). At
 fast_hot the net gate current in qfgdc rose from 0.45 pA (schematic) to 1.15 pA (extracted
-OTA); a throw-away deck of one four-finger device against four single fingers gave the same
-gate current, so that is not the cause, and the cause was not traced.
+OTA) at the same operating point. ngspice's ``show`` on the input devices gives 4.84 pA of gate
+tunnelling a side for the schematic's one four-finger device and 5.54 pA for the four single
+fingers that Magic extracts, most of it in the gate-to-drain part (0.75 pA against 1.58 pA).
+The gate drop stays at 3.3 mV.
