@@ -26,14 +26,18 @@ con outn 0 2p
 .option method=gear reltol=1e-4
 .control
 tran 0.2u 100u uic
+
+* A measure that fails leaves no vector, so the check below keeps bad at 1.
+let bad = 1
 meas tran idd avg i(vdd) from=80u to=100u
 meas tran vsupply avg v(vdd) from=80u to=100u
 meas tran rsf_end find v(x1.xc.rsf) at=100u
 
 * bias source hangs on vdd, so i(vdd) holds it
 let supply_uw = -idd * vsupply * 1e6
-if rsf_end gt 0.1
-  echo "reset still closed at the end of the run"
+let bad = (rsf_end gt 0.1) + (supply_uw le 0)
+if bad ne 0
+  echo "no supply_uw: the run stopped early, or the reset is still closed at its end"
 else
   print supply_uw
 end
