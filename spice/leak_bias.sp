@@ -14,5 +14,5 @@ XH1 nbl nbl vss vss sg13_hv_nmos w=4u l=2u ng=2   ; hv diode, gate 0.2 to 0.5 V 
 XH2 vbl nbl vss vss sg13_hv_nmos w=0.3u l=24u     ; 1/320 of the diode
 
 * replica leak device; vbl sits one source-gate drop below vcm at iref (6 to 15 pA)
-XR1 vcm vbl vbl vcm sg13_lv_pmos w=0.5u l=4u      ; equal to one leak device
+XR1 vcm vbl vbl vcm sg13_lv_pmos w=0.15u l=20u     ; equal to one leak device
 .ends leak_bias
