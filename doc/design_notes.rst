@@ -11,8 +11,9 @@ QFG gate operating point
 The qfgdc bench holds each gate at 0.6 V at DC only and reads the current that the hold must
 supply, which is the net DC current of the gate node: input-pair gate tunnelling, less the
 junction leakage of the switches and of the gate-side leak well. A spare leak stack on the
-amplifier's own replica bias gives the leak's I-V with its gate side at 0.6 V and its output
-side swept from 0.3 to 0.9 V.
+amplifier's own bias gives the leak's I-V with its gate side at 0.6 V and its output side
+swept from 0.3 to 0.9 V. The figures below are from the schematic, run with
+``signoff sim signoff/tahr_gain.toml qfgdc --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -20,39 +21,91 @@ side swept from 0.3 to 0.9 V.
    * - figure
      - tt
      - slow_cold
+     - slow_hot
      - fast_hot
    * - net gate current (pA)
-     - 2.22
-     - 0.66
-     - 0.45
+     - 2.17
+     - 0.089
+     - 2.17
+     - 0.29
    * - leak small-signal resistance (Gohm)
-     - 10.4
-     - 14.6
-     - 2.89
+     - 7.77
+     - 5.69
+     - 11.4
+     - 7.82
    * - largest leak current, output 0.3 to 0.9 V (pA)
-     - 5.10
-     - 2.83
-     - 22.7
+     - 6.86
+     - 7.41
+     - 5.99
+     - 8.37
    * - gate below its output, current times resistance (mV)
-     - 23.1
-     - 9.6
-     - 1.3
+     - 16.9
+     - 0.51
+     - 24.7
+     - 2.25
 
 The plan's 50 mV bound on the gate drop leaves room for a gate area twice the 12 um2 used, so
 the input pair was sized for open-loop gain (L 1 um) rather than held to the smallest gate.
-The resistance varies five times over the corners, against about 10,000 times for a cut-off
-device, because the stack's replica follows a reference current of 5.7 pA at slow_cold, 10 pA
-at tt and 15 pA at fast_hot.
 
 Leak stack
 ----------
 
-The stack has four devices of 0.5/4 um (2 um2 each). The gate-side pair is biased from vbl, one
-replica drop below vcm, and sits in a well tied to the gate. The output-side pair is biased from
-vbo, which a diode-connected copy and an hv current sink hold one replica drop below the
-output; 0.2 pF from the output carries vbo along at signal frequencies. One pair therefore
-limits the current at each polarity of the output swing, and the stack current saturates at
-the reference level instead of growing with the swing.
+The stack has four devices of 0.15/20 um (3 um2 each). The gate-side pair is biased from vbl,
+one diode drop below vcm, and sits in a well tied to the gate. The output-side pair is
+biased from vbo, one diode drop below the output, and sits in a well tied to the output. One
+pair therefore limits the current at each polarity of the output swing, and the stack
+current saturates near 7 pA instead of growing with the swing.
+
+Each bias diode is 16 fingers of 0.15/2 um carrying a copy of the 2 nA hv diode current in
+leak_bias. The stack current is set by the ratio of the diode to the leak devices: 16
+fingers at L 2 um against two in series at L 20 um. Fingers as narrow as the leak devices
+keep that ratio within 5.7 to 8.4 pA over the corners. At 2 nA the bias nodes settle within
+microseconds, at power-up and after every reset, and vbo follows the output at signal
+frequencies through the diode alone.
+
+The leak's I-V is close to I_sat tanh(V / 2 UT), so its resistance at the origin is about
+2 UT / I_sat. Its harmonic current grows with I_sat, while the gate drop grows with the
+resistance. The diode's 16 fingers balance the two: the gate drop at slow_hot and the THD
+at 1 kHz at fast_hot keep similar margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench, schematic)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - THD at 12 dB, 1.2 Vpp, 1 kHz, 2 to 4 ms (thd1k, dBc)
+     - -66.4
+     - -65.4
+     - -67.2
+     - -64.9
+   * - vbo at reset release against 3 ms later (vboset, mV)
+     - 1.51
+     - 0.89
+     - 0.74
+     - 0.18
+   * - vbl at reset release against 3 ms later (vboset, mV)
+     - -2.40
+     - -0.74
+     - -0.96
+     - -0.46
+   * - largest stack current, one cell alone (leakiv, pA)
+     - 6.86
+     - 7.41
+     - 5.99
+     - 8.37
+
+On the same schematic, hp gives a high-pass corner of 22.6 Hz at fast_hot, gain at code 3
+gives -0.049 dB (tt), -0.052 dB (slow_cold), -0.066 dB (slow_hot) and -0.051 dB (fast_hot),
+and thd12 gives -75.1 dBc at slow_cold. A 20-sample mc18 run at slow_cold finished 17
+samples, all passing, with offsets from -3.4 to +3.1 mV; the other three stopped with the
+timestep failure described under Design failures.
+
+The thd1k bench loads each output with 2 pF and the ADC's 1 pF through 1 kohm in track
+mode, without the ADC clock, so a 4 ms run takes seconds. It writes its record only if the
+reset is open and vbl moves less than 2 mV over the record.
 
 Reset
 -----

@@ -18,6 +18,32 @@ Shared leak bias conducts exponentially
    gate. The stack current now saturates at 5 pA at tt, 2.8 pA at slow_cold and 23 pA at
    fast_hot over an output swing of 0.3 to 0.9 V (qfgdc).
 
+Leak bias diode out of saturation at fast_hot
+   THD at 12 dB, 1.2 Vpp and 1 kHz was -56.1 dBc at fast_hot, set by the leak. The replica
+   of 0.5/4 um needed only 13 mV of source-gate voltage for its 15 pA at ff and 85 C, so it
+   ran with 13 mV from source to drain, in its linear region. A saturated stack device at the
+   same bias carries three times as much, and the stack saturated at 22.7 pA, 1.5 times the
+   reference instead of half of it (leakiv, fast_hot). Fix: leak devices of 0.15/20 um,
+   which need more than 2 UT at every corner. THD is now -64.9 dBc (thd1k, fast_hot).
+
+Leak biases settled milliseconds after the reset
+   At power-up the outputs carried vbo up through its 0.2 pF, and only the picoampere sink
+   pulled it back, so it settled over milliseconds, after every transient bench had ended.
+   With the 0.15/20 um leak devices vbl did the same, 149 mV above its settled value when
+   the reset released at slow_cold (vboset, interim design). A branch at nanoamperes enabled
+   only during the reset cannot set the picoampere replica's level: a short diode's level
+   at the bias mirror's 2 nA differed from it by -48 to +5 mV over the corners, because the
+   ratio of the two currents ranges from 131 to 317. Fix: vbl and vbo both come from
+   diodes carrying about 2 nA at all times, with the coupling capacitor removed. Both are
+   within 2.4 mV of their settled values at release (vboset, every corner).
+
+Wide-finger bias diodes spread the leak current
+   With single-finger 4.8/2 um bias diodes the output-side pair's saturating current was
+   1.6 pA at slow_hot and 9.6 pA at fast_hot, and the gate sat 48.9 mV under its output at
+   slow_hot (qfgdc). The narrow-width effect of the 0.15 um leak devices differs from that
+   of a wide diode over process and temperature. Fix: diodes of 16 fingers of 0.15 um, which
+   keep the stack current within 5.7 to 8.4 pA over the four corners.
+
 Thin-oxide NMOS cannot sink picoamperes at fast_hot
    The replica's reference current was first mirrored down with sg13_lv_nmos devices, which
    conduct nanoamperes at zero gate drive at ff and 85 C. Fix: the last mirror stage uses

@@ -2,8 +2,8 @@
 .subckt qfg_leak g o vbl nbl rsf rsfb vdd vss
 
 * gate-side pair, own well on g
-* W/L of 1/133 makes the replica run with more than 2 UT across it at ff, 85 C. At 0.5/4 um
-* it had 13 mV, ran linear and set the stack current three times too high.
+* The devices' W/L of 1/133 keeps them saturated at their bias at ff and 85 C. At 0.5/4 um
+* the bias left 13 mV across them and the stack carried three times its design current.
 XL1 g vbl s1 g sg13_lv_pmos w=0.15u l=20u         ; WL 3 um2 for matching
 XL2 s1 vbl s2 g sg13_lv_pmos w=0.15u l=20u        ; as XL1
 
@@ -16,7 +16,7 @@ XL4 s3 vbo o o sg13_lv_pmos w=0.15u l=20u         ; as XL1
 * tracking gate bias, one diode drop below o
 * The diode runs at nanoamperes, so vbo settles within microseconds after power-up and
 * follows o at signal frequencies without a coupling capacitor.
-XD1 o vbo vbo o sg13_lv_pmos w=4.8u l=2u          ; sets the pair near the gate-side current
+XD1 o vbo vbo o sg13_lv_pmos w=2.4u l=2u ng=16    ; as XR1 in leak_bias
 XS1 vbo nbl vss vss sg13_hv_nmos w=4u l=2u ng=2   ; copy of the leak_bias diode, about 2 nA
 
 * weak reset switch, gate to own output
