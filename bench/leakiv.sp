@@ -16,7 +16,7 @@ vrsf rsf 0 {0 + 0}
 xleak g o vbl nbl rsf vdd vdd 0 qfg_leak
 
 .control
-save vg#branch vo#branch v(vbl) v(xleak.vbo)
+save vg#branch vo#branch v(vbl)
 dc vo 0.3 0.9 0.01
 let ileak = -vg#branch
 let ileak_pa = 1e12 * vecmax(abs(ileak))
@@ -24,9 +24,8 @@ meas dc i_low find ileak at=0.3
 meas dc i_mid find ileak at=0.6
 meas dc i_high find ileak at=0.9
 meas dc vbl_v find v(vbl) at=0.6
-meas dc vbo_v find v(xleak.vbo) at=0.6
 echo "leakiv: current at o = 0.3, 0.6, 0.9 V: $&i_low $&i_mid $&i_high A"
-echo "leakiv: vbl $&vbl_v V, vbo $&vbo_v V at o = 0.6 V"
+echo "leakiv: vbl $&vbl_v V at o = 0.6 V"
 print ileak_pa
 .endc
 .end

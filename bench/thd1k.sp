@@ -33,7 +33,7 @@ can an vcm 1p
 
 .control
 save v(outp) v(outn) v(x1.xc.rsf) v(x1.xc.vbl) v(x1.xc.xlp.vbo) v(x1.xc.xln.vbo)
-tran 1u 4m 0 2u uic
+tran 1u 4m 0 1u uic
 
 * reset open, and the leak biases still within 2 mV over the record, 2 to 4 ms
 meas tran rsf_open find v(x1.xc.rsf) at=1.9m
