@@ -1,9 +1,9 @@
 Design notes
 ============
 
-These notes give the figures that set the first-cut sizes. Every figure is from the schematic
-with estimated wire loads, simulated by ``signoff sim signoff/tahr_gain.toml BENCH --corner
-CORNER`` on the commit that adds this file.
+These notes give the figures that set the sizes. Unless a section says otherwise, a figure is
+from the schematic with estimated wire loads, simulated by ``signoff sim
+signoff/tahr_gain.toml BENCH --corner CORNER`` on the commit that adds it.
 
 QFG gate operating point
 ------------------------
@@ -106,6 +106,131 @@ timestep failure described under Design failures.
 The thd1k bench loads each output with 2 pF and the ADC's 1 pF through 1 kohm in track
 mode, without the ADC clock, so a 4 ms run takes seconds. It writes its record only if the
 reset is open and vbl moves less than 2 mV over the record.
+
+Leak cell layout
+----------------
+
+layout/qfg_leak.py draws the cell from the kit's PCells, one device at a time, and wires it
+with rectangles and vias on Metal1 and Metal2. You build it with
+``make build/gds/qfg_leak.gds`` and match it with ``signoff extract signoff/core.toml
+qfg_leak``, which writes build/extracted/qfg_leak.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - well
+     - ties
+   * - gate-side pair
+     - XL1, XL2 in one row, sharing the s1 diffusion
+     - NWell on g
+     - ntap strip along the row
+   * - output-side pair and bias diode
+     - XL4, XL3 in one row sharing s3; XD1 (16 fingers) above
+     - NWell on o
+     - ntap strip above the diode
+   * - reset switch
+     - XF1 in the substrate, XF2 below it
+     - NWell on vdd for XF2
+     - ntap strip under XF2, ptap strip between XF1 and XF2
+   * - vbo sink
+     - XS1, thick oxide
+     - substrate
+     - ptap beside it
+
+A ptap ring on Metal1 surrounds the cell, and every tie of the substrate is vss. Each port
+is labelled on Metal1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - g
+     - QFG gate, gate-side end of the stack, well of the gate-side pair
+   * - o
+     - amplifier output, output-side end, well of the output-side pair and the diode
+   * - vbl
+     - gate-side bias from leak_bias
+   * - nbl
+     - gate of the vbo sink, from leak_bias
+   * - rsf, rsfb
+     - reset switch gates
+   * - vdd, vss
+     - supplies; vss is every substrate tie
+
+The cell is 744.5 um2 with 38.8 fF of wiring, clean in the kit's DRC, and matches its
+schematic (8 devices after parallel fingers are merged), from ``signoff run
+signoff/core.toml --only drc,lvs,pex``. The extracted wiring capacitance of each net, summed
+over its neighbours, is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - g
+     - o
+     - s1
+     - s2
+     - s3
+     - vbo
+     - vbl
+   * - wiring capacitance (fF)
+     - 8.05
+     - 14.0
+     - 0.13
+     - 0.34
+     - 0.13
+     - 16.7
+     - 7.98
+
+Of the 8.05 fF on g, 5.11 fF goes to vbl (the gate-side gate poly over the g well), which
+the 2 nA diode holds. The wiring adds under 0.1 % to the 10 pF of the gate node.
+
+With the layout key set, every row simulates the extracted cell. The figures below are from
+the extracted qfg_leak with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gate below its output (qfgdc, mV)
+     - 16.8
+     - 0.48
+     - 24.8
+     - 2.10
+   * - leak small-signal resistance (qfgdc, Gohm)
+     - 7.76
+     - 5.69
+     - 11.4
+     - 7.80
+   * - largest stack current, one cell alone (leakiv, pA)
+     - 6.88
+     - 7.41
+     - 5.99
+     - 8.34
+   * - THD at 12 dB, 1.2 Vpp, 1 kHz (thd1k, dBc)
+     - -66.3
+     - -65.5
+     - -67.1
+     - -64.8
+   * - vbo at reset release against 3 ms later (vboset, mV)
+     - 0.07
+     - 0.46
+     - 0.04
+     - 0.38
+   * - gain error at code 3 (gain, dB)
+     - -0.054
+     - -0.057
+     - -0.070
+     - -0.056
+
+hp gives 22.6 Hz at fast_hot on the extracted cell.
 
 Reset
 -----

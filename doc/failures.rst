@@ -44,6 +44,26 @@ Wide-finger bias diodes spread the leak current
    of a wide diode over process and temperature. Fix: diodes of 16 fingers of 0.15 um, which
    keep the stack current within 5.7 to 8.4 pA over the four corners.
 
+Leak cell DRC on the first drawing
+   The kit's DRC found three kinds of violation. The Metal1 of the contacts on the shared
+   s1 and s3 diffusions was under the 0.09 um2 minimum area (M1.d), so it was widened. The
+   substrate tie ring was drawn as four strips with 0.3 um gaps, which left its pSD 0.24 um
+   apart (pSD.b), so one pSD rectangle now covers each side. The ring's lower side was
+   0.41 um from the nBuLay of the vdd well's tap (NBL.f asks 0.5 um), so it was moved down.
+
+Gate drop too small for its unit check
+   With the 2 nA bias diodes the gate sits 0.48 mV under its output at slow_cold (qfgdc,
+   extracted), and signoff refused the figure as possibly missing its unit prefix. The
+   qfgdc bench now lists gate_drop_mv as printed in mV, and vboset does the same for
+   vbo_err_mv, which is also under 1 mV at some corners.
+
+Timestep failure at the reset edge in the 4 ms benches
+   thd1k at slow_cold on the extracted cell stopped with "Timestep too small" at 29.4 us,
+   with a 2 us step limit and again with 0.5 us steps, and vboset stopped at tt and
+   slow_cold with some step settings. This is the failure described under NaN at reset
+   edges. thd1k runs with a 1 us step limit and vboset with 0.2 us print steps and a 1 us
+   limit, which finished at every corner on the schematic and on the extracted cell.
+
 Thin-oxide NMOS cannot sink picoamperes at fast_hot
    The replica's reference current was first mirrored down with sg13_lv_nmos devices, which
    conduct nanoamperes at zero gate drive at ff and 85 C. Fix: the last mirror stage uses

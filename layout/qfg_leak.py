@@ -1,7 +1,7 @@
 # tahr-gain QFG leak cell
 import pya
 
-# output path from -rd out=...
+# take the output path from -rd out=...
 out = globals().get("out", "build/gds/qfg_leak.gds")
 
 layout = pya.Layout()
@@ -9,7 +9,6 @@ layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("qfg_leak")
 
-ACTIV = layout.layer(1, 0)
 POLY = layout.layer(5, 0)
 CONT = layout.layer(6, 0)
 METAL1 = layout.layer(8, 0)
@@ -38,12 +37,12 @@ def place(name, x, y, rotate=False, **params):
 
 
 def strip(name, x1, x2, y):
-    # tap strip along x, 1 um high, from its lower left corner
+    # lay a tap strip along x, 1 um high, from its lower left corner
     place(name, x2, y, rotate=True, w="1u", l=f"{x2 - x1:g}u")
 
 
 def gate_tab(x, y0, up):
-    # poly contact on one side of a 0.15 um wide device whose Activ starts at y0
+    # contact the gate poly above or below a 0.15 um wide device whose Activ starts at y0
     if up:
         rect(POLY, x - 0.18, y0 + 0.395, x + 0.18, y0 + 0.76)
         rect(CONT, x - 0.08, y0 + 0.53, x + 0.08, y0 + 0.69)
@@ -69,7 +68,7 @@ LEAK = dict(w="0.15u", l="20u", ng=1)
 SHARED = 20.44          # pitch of two leak devices sharing one diffusion
 FINGER = 2.44           # finger pitch of the bias diode
 
-# gate-side pair in the g well: g, XL1, s1, XL2, s2
+# place the gate-side pair in the g well: g, XL1, s1, XL2, s2
 place("pmos", 0, 0, **LEAK)
 place("pmos", SHARED, 0, **LEAK)
 gate_tab(10.37, 0, up=True)
@@ -77,9 +76,11 @@ gate_tab(SHARED + 10.37, 0, up=True)
 rect(METAL1, 10.12, 0.48, SHARED + 10.62, 0.74)
 strip("ntap1", 0, 40, -1.6)
 rect(NWELL, -0.31, -1.84, 41.49, 0.61)
+
+# widen the shared contact's Metal1 to the minimum area
 rect(METAL1, SHARED - 0.05, 0.02, SHARED + 0.35, 0.28)
 
-# output-side pair in the o well: o, XL4, s3, XL3, s2
+# place the output-side pair in the o well: o, XL4, s3, XL3, s2
 Y_OUT = 3.0
 place("pmos", 0, Y_OUT, **LEAK)
 place("pmos", SHARED, Y_OUT, **LEAK)
@@ -87,13 +88,13 @@ gate_tab(10.37, Y_OUT, up=True)
 gate_tab(30.0, Y_OUT, up=True)
 rect(METAL1, SHARED - 0.05, Y_OUT + 0.02, SHARED + 0.35, Y_OUT + 0.28)
 
-# bias diode XD1 in the o well, 16 fingers: sources o, drains and gates vbo
+# place the bias diode XD1 in the o well: sources o, drains and gates vbo
 Y_DIODE = 4.2
 place("pmos", 0, Y_DIODE, w="2.4u", l="2u", ng=16)
 for finger in range(16):
     x = 1.37 + FINGER * finger
     gate_tab(x, Y_DIODE, up=False)
-    rect(METAL1, x - 0.25, Y_DIODE - 0.03 - 0.26 - 0.17, x + 0.25, Y_DIODE - 0.29)
+    rect(METAL1, x - 0.25, Y_DIODE - 0.46, x + 0.25, Y_DIODE - 0.29)
 for contact in range(17):
     x = 0.07 + FINGER * contact
     if contact % 2:
@@ -103,42 +104,42 @@ for contact in range(17):
 strip("ntap1", 0, 40, Y_DIODE + 0.85)
 rect(NWELL, -0.31, Y_OUT - 0.31, 41.49, Y_DIODE + 2.09)
 
-# vbo bar: both output-side gates and the diode
+# join vbo: output-side gates, diode gates and drains
 rect(METAL1, 1.12, Y_OUT + 0.48, 42.8, Y_OUT + 0.74)
 
-# o: output-side pair end, diode sources and the o tap
+# join o: output-side pair end, diode sources, o tap
 rect(METAL1, 0.07, Y_OUT + 0.02, 0.23, Y_DIODE + 0.28)
 rect(METAL1, 0.07, Y_DIODE + 0.78, 39.35, Y_DIODE + 1.2)
 
-# s2 between the pairs
+# join s2 between the pairs
 rect(METAL1, 40.95, 0.02, 41.11, Y_OUT + 0.28)
 
-# g: gate-side pair end, g tap and the reset switches
+# join g: gate-side pair end, g tap, reset switches
 rect(METAL1, 0.07, -4.98, 0.23, 0.28)
 
-# feedback reset switch, NMOS half, gate rsf
+# place the reset switch NMOS, gate rsf
 Y_RSF = -2.6
 place("nmos", 0, Y_RSF, **LEAK)
 gate_tab(10.37, Y_RSF, up=False)
 
-# substrate ties between the switches
+# tie the substrate between the switches
 strip("ptap1", 0.6, 19.9, -4.0)
 
-# feedback reset switch, PMOS half, own well on vdd, gate rsfb
+# place the reset switch PMOS in its vdd well, gate rsfb
 Y_RSFB = -5.0
 place("pmos", 0, Y_RSFB, **LEAK)
 gate_tab(10.37, Y_RSFB, up=False)
 strip("ntap1", 0.6, 19.9, -6.55)
 rect(NWELL, -0.31, -6.79, 21.05, Y_RSFB + 0.61)
 
-# o down to both switches, and up to the o bar on Metal2
+# run o from both switches up to the o bar on Metal2
 rect(METAL1, 20.51, Y_RSFB + 0.02, 20.67, Y_RSF + 0.28)
 rect(METAL1, 20.51, Y_RSF + 0.02, 21.8, Y_RSF + 0.28)
 via1(21.5, Y_RSF + 0.15)
 via1(21.5, Y_DIODE + 0.99)
 rect(METAL2, 21.3, Y_RSF - 0.05, 21.7, Y_DIODE + 1.19)
 
-# vbo current sink XS1, thick oxide, gates joined by a poly bar
+# place the vbo sink XS1 and join its gates with a poly bar
 X_SINK = 24.0
 Y_SINK = -5.6
 place("nmosHV", X_SINK, Y_SINK, w="4u", l="2u", ng=2)
@@ -147,13 +148,13 @@ rect(CONT, X_SINK + 2.45, Y_SINK + 2.31, X_SINK + 2.61, Y_SINK + 2.47)
 rect(METAL1, X_SINK + 2.28, Y_SINK + 2.26, X_SINK + 2.78, Y_SINK + 2.52)
 rect(THICKOX, X_SINK - 0.27, Y_SINK - 0.52, X_SINK + 5.33, Y_SINK + 2.9)
 
-# sink drain to the vbo bar on Metal2
+# run the sink drain to the vbo bar on Metal2
 via1(X_SINK + 2.53, Y_SINK + 0.5)
 rect(METAL2, X_SINK + 2.33, Y_SINK + 0.3, 42.7, Y_SINK + 0.7)
 rect(METAL2, 42.3, Y_SINK + 0.3, 42.7, Y_OUT + 0.81)
 via1(42.5, Y_OUT + 0.61)
 
-# sink sources, substrate tie beside the sink, and the tie strip on Metal2
+# tie the sink sources to the substrate and to the switch tie strip
 place("ptap1", X_SINK + 6.0, Y_SINK, w="1u", l="2u")
 rect(METAL1, X_SINK + 0.07, Y_SINK - 0.5, X_SINK + 0.23, Y_SINK + 2.0)
 rect(METAL1, X_SINK + 4.83, Y_SINK - 0.5, X_SINK + 4.99, Y_SINK + 2.0)
@@ -164,18 +165,20 @@ via1(X_SINK + 6.5, Y_SINK + 1.5)
 rect(METAL2, 19.2, -3.7, X_SINK + 6.7, -3.3)
 rect(METAL2, X_SINK + 6.3, Y_SINK + 1.3, X_SINK + 6.7, -3.3)
 
-# substrate tie ring
+# ring the cell with substrate ties
 place("ptap1", -2.0, -8.4, w="1u", l="16u")
 place("ptap1", 43.3, -8.4, w="1u", l="16u")
 strip("ptap1", -0.7, 43.0, -8.4)
 strip("ptap1", -0.7, 43.0, 6.6)
 rect(METAL1, -1.92, -8.32, 44.22, -7.48)
 rect(METAL1, -1.92, 6.68, 44.22, 7.52)
+
+# merge the ring's pSD across the corner gaps
 rect(PSD, -2.03, -8.43, 44.33, -7.37)
 rect(PSD, -2.03, 6.57, 44.33, 7.63)
 rect(METAL1, X_SINK + 6.08, -7.5, X_SINK + 6.92, Y_SINK - 0.24)
 
-# ports
+# label the ports
 label("g", 0.15, -1.0)
 label("o", 10.0, Y_DIODE + 0.99)
 label("vbl", 20.0, 0.61)
@@ -185,5 +188,6 @@ label("rsfb", 10.37, Y_RSFB - 0.16)
 label("vdd", 10.0, -6.05)
 label("vss", 10.0, -3.5)
 
+# write the cell
 layout.write(out)
 print(f"qfg_leak: wrote {out}")
