@@ -230,7 +230,11 @@ the extracted qfg_leak with the other blocks on the schematic.
      - -0.070
      - -0.056
 
-hp gives 22.6 Hz at fast_hot on the extracted cell.
+On the extracted cell, hp gives 22.6 Hz at fast_hot and thd12 -75.2 dBc at slow_cold. A
+20-sample mc18 run at slow_cold finished every sample, all passing, with offsets from -2.2 to
++6.8 mV. loopreset gives 78.4 to 90.9 deg over the four corners, startup settles in 0 us at
+tt, slow_hot and fast_hot, tran18 gives -0.062 dB at slow_hot and overload recovers in
+3.2 us at slow_cold.
 
 Reset
 -----

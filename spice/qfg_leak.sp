@@ -2,8 +2,9 @@
 .subckt qfg_leak g o vbl nbl rsf rsfb vdd vss
 
 * gate-side pair, own well on g
-* The devices' W/L of 1/133 keeps them saturated at their bias at ff and 85 C. At 0.5/4 um
-* the bias left 13 mV across them and the stack carried three times its design current.
+* Two in series against a bias diode of 16 fingers of 0.15/2 um set the stack current near
+* 7 pA at every corner. The fingers are as narrow as these devices, so that the narrow-width
+* effect cancels.
 XL1 g vbl s1 g sg13_lv_pmos w=0.15u l=20u         ; WL 3 um2 for matching
 XL2 s1 vbl s2 g sg13_lv_pmos w=0.15u l=20u        ; as XL1
 
