@@ -1,9 +1,9 @@
 Design notes
 ============
 
-These notes give the figures that set the first-cut sizes. Every figure is from the schematic
-with estimated wire loads, simulated by ``signoff sim signoff/tahr_gain.toml BENCH --corner
-CORNER`` on the commit that adds this file.
+These notes give the figures that set the sizes. Unless a section says otherwise, a figure is
+from the schematic with estimated wire loads, simulated by ``signoff sim
+signoff/tahr_gain.toml BENCH --corner CORNER`` on the commit that adds it.
 
 QFG gate operating point
 ------------------------
@@ -11,8 +11,9 @@ QFG gate operating point
 The qfgdc bench holds each gate at 0.6 V at DC only and reads the current that the hold must
 supply, which is the net DC current of the gate node: input-pair gate tunnelling, less the
 junction leakage of the switches and of the gate-side leak well. A spare leak stack on the
-amplifier's own replica bias gives the leak's I-V with its gate side at 0.6 V and its output
-side swept from 0.3 to 0.9 V.
+amplifier's own bias gives the leak's I-V with its gate side at 0.6 V and its output side
+swept from 0.3 to 0.9 V. The figures below are from the schematic, run with
+``signoff sim signoff/tahr_gain.toml qfgdc --corner CORNER``.
 
 .. list-table::
    :header-rows: 1
@@ -20,39 +21,220 @@ side swept from 0.3 to 0.9 V.
    * - figure
      - tt
      - slow_cold
+     - slow_hot
      - fast_hot
    * - net gate current (pA)
-     - 2.22
-     - 0.66
-     - 0.45
+     - 2.17
+     - 0.089
+     - 2.17
+     - 0.29
    * - leak small-signal resistance (Gohm)
-     - 10.4
-     - 14.6
-     - 2.89
+     - 7.77
+     - 5.69
+     - 11.4
+     - 7.82
    * - largest leak current, output 0.3 to 0.9 V (pA)
-     - 5.10
-     - 2.83
-     - 22.7
+     - 6.86
+     - 7.41
+     - 5.99
+     - 8.37
    * - gate below its output, current times resistance (mV)
-     - 23.1
-     - 9.6
-     - 1.3
+     - 16.9
+     - 0.51
+     - 24.7
+     - 2.25
 
 The plan's 50 mV bound on the gate drop leaves room for a gate area twice the 12 um2 used, so
 the input pair was sized for open-loop gain (L 1 um) rather than held to the smallest gate.
-The resistance varies five times over the corners, against about 10,000 times for a cut-off
-device, because the stack's replica follows a reference current of 5.7 pA at slow_cold, 10 pA
-at tt and 15 pA at fast_hot.
 
 Leak stack
 ----------
 
-The stack has four devices of 0.5/4 um (2 um2 each). The gate-side pair is biased from vbl, one
-replica drop below vcm, and sits in a well tied to the gate. The output-side pair is biased from
-vbo, which a diode-connected copy and an hv current sink hold one replica drop below the
-output; 0.2 pF from the output carries vbo along at signal frequencies. One pair therefore
-limits the current at each polarity of the output swing, and the stack current saturates at
-the reference level instead of growing with the swing.
+The stack has four devices of 0.15/20 um (3 um2 each). The gate-side pair is biased from vbl,
+one diode drop below vcm, and sits in a well tied to the gate. The output-side pair is
+biased from vbo, one diode drop below the output, and sits in a well tied to the output. One
+pair therefore limits the current at each polarity of the output swing, and the stack
+current saturates near 7 pA instead of growing with the swing.
+
+Each bias diode is 16 fingers of 0.15/2 um carrying a copy of the 2 nA hv diode current in
+leak_bias. The stack current is set by the ratio of the diode to the leak devices: 16
+fingers at L 2 um against two in series at L 20 um. Fingers as narrow as the leak devices
+keep that ratio within 5.7 to 8.4 pA over the corners. At 2 nA the bias nodes settle within
+microseconds, at power-up and after every reset, and vbo follows the output at signal
+frequencies through the diode alone.
+
+The leak's I-V is close to I_sat tanh(V / 2 UT), so its resistance at the origin is about
+2 UT / I_sat. Its harmonic current grows with I_sat, while the gate drop grows with the
+resistance. The diode's 16 fingers balance the two: the gate drop at slow_hot and the THD
+at 1 kHz at fast_hot keep similar margins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench, schematic)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - THD at 12 dB, 1.2 Vpp, 1 kHz, 2 to 4 ms (thd1k, dBc)
+     - -66.4
+     - -65.4
+     - -67.2
+     - -64.9
+   * - vbo at reset release against 3 ms later (vboset, mV)
+     - 1.51
+     - 0.89
+     - 0.74
+     - 0.18
+   * - vbl at reset release against 3 ms later (vboset, mV)
+     - -2.40
+     - -0.74
+     - -0.96
+     - -0.46
+   * - largest stack current, one cell alone (leakiv, pA)
+     - 6.86
+     - 7.41
+     - 5.99
+     - 8.37
+
+On the same schematic, hp gives a high-pass corner of 22.6 Hz at fast_hot, gain at code 3
+gives -0.049 dB (tt), -0.052 dB (slow_cold), -0.066 dB (slow_hot) and -0.051 dB (fast_hot),
+and thd12 gives -75.1 dBc at slow_cold. A 20-sample mc18 run at slow_cold finished 17
+samples, all passing, with offsets from -3.4 to +3.1 mV; the other three stopped with the
+timestep failure described under Design failures.
+
+The thd1k bench loads each output with 2 pF and the ADC's 1 pF through 1 kohm in track
+mode, without the ADC clock, so a 4 ms run takes seconds. It writes its record only if the
+reset is open and vbl moves less than 2 mV over the record.
+
+Leak cell layout
+----------------
+
+layout/qfg_leak.py draws the cell from the kit's PCells, one device at a time, and wires it
+with rectangles and vias on Metal1 and Metal2. You build it with
+``make build/gds/qfg_leak.gds`` and match it with ``signoff extract signoff/core.toml
+qfg_leak``, which writes build/extracted/qfg_leak.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - devices
+     - well
+     - ties
+   * - gate-side pair
+     - XL1, XL2 in one row, sharing the s1 diffusion
+     - NWell on g
+     - ntap strip along the row
+   * - output-side pair and bias diode
+     - XL4, XL3 in one row sharing s3; XD1 (16 fingers) above
+     - NWell on o
+     - ntap strip above the diode
+   * - reset switch
+     - XF1 in the substrate, XF2 below it
+     - NWell on vdd for XF2
+     - ntap strip under XF2, ptap strip between XF1 and XF2
+   * - vbo sink
+     - XS1, thick oxide
+     - substrate
+     - ptap beside it
+
+A ptap ring on Metal1 surrounds the cell, and every tie of the substrate is vss. Each port
+is labelled on Metal1 in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - use
+   * - g
+     - QFG gate, gate-side end of the stack, well of the gate-side pair
+   * - o
+     - amplifier output, output-side end, well of the output-side pair and the diode
+   * - vbl
+     - gate-side bias from leak_bias
+   * - nbl
+     - gate of the vbo sink, from leak_bias
+   * - rsf, rsfb
+     - reset switch gates
+   * - vdd, vss
+     - supplies; vss is every substrate tie
+
+The cell is 744.5 um2 with 38.8 fF of wiring, clean in the kit's DRC, and matches its
+schematic (8 devices after parallel fingers are merged), from ``signoff run
+signoff/core.toml --only drc,lvs,pex``. The extracted wiring capacitance of each net, summed
+over its neighbours, is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - net
+     - g
+     - o
+     - s1
+     - s2
+     - s3
+     - vbo
+     - vbl
+   * - wiring capacitance (fF)
+     - 8.05
+     - 14.0
+     - 0.13
+     - 0.34
+     - 0.13
+     - 16.7
+     - 7.98
+
+Of the 8.05 fF on g, 5.11 fF goes to vbl (the gate-side gate poly over the g well), which
+the 2 nA diode holds. The wiring adds under 0.1 % to the 10 pF of the gate node.
+
+With the layout key set, every row simulates the extracted cell. The figures below are from
+the extracted qfg_leak with the other blocks on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (bench)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gate below its output (qfgdc, mV)
+     - 16.8
+     - 0.48
+     - 24.8
+     - 2.10
+   * - leak small-signal resistance (qfgdc, Gohm)
+     - 7.76
+     - 5.69
+     - 11.4
+     - 7.80
+   * - largest stack current, one cell alone (leakiv, pA)
+     - 6.88
+     - 7.41
+     - 5.99
+     - 8.34
+   * - THD at 12 dB, 1.2 Vpp, 1 kHz (thd1k, dBc)
+     - -66.3
+     - -65.5
+     - -67.1
+     - -64.8
+   * - vbo at reset release against 3 ms later (vboset, mV)
+     - 0.07
+     - 0.46
+     - 0.04
+     - 0.38
+   * - gain error at code 3 (gain, dB)
+     - -0.054
+     - -0.057
+     - -0.070
+     - -0.056
+
+On the extracted cell, hp gives 22.6 Hz at fast_hot and thd12 -75.2 dBc at slow_cold. A
+20-sample mc18 run at slow_cold finished every sample, all passing, with offsets from -2.2 to
++6.8 mV. loopreset gives 78.4 to 90.9 deg over the four corners, startup settles in 0 us at
+tt, slow_hot and fast_hot, tran18 gives -0.062 dB at slow_hot and overload recovers in
+3.2 us at slow_cold.
 
 Reset
 -----

@@ -18,6 +18,52 @@ Shared leak bias conducts exponentially
    gate. The stack current now saturates at 5 pA at tt, 2.8 pA at slow_cold and 23 pA at
    fast_hot over an output swing of 0.3 to 0.9 V (qfgdc).
 
+Leak bias diode out of saturation at fast_hot
+   THD at 12 dB, 1.2 Vpp and 1 kHz was -56.1 dBc at fast_hot, set by the leak. The replica
+   of 0.5/4 um needed only 13 mV of source-gate voltage for its 15 pA at ff and 85 C, so it
+   ran with 13 mV from source to drain, in its linear region. A saturated stack device at the
+   same bias carries three times as much, and the stack saturated at 22.7 pA, 1.5 times the
+   reference instead of half of it (leakiv, fast_hot). Fix: leak devices of 0.15/20 um,
+   which need more than 2 UT at every corner. THD is now -64.9 dBc (thd1k, fast_hot).
+
+Leak biases settled milliseconds after the reset
+   At power-up the outputs carried vbo up through its 0.2 pF, and only the picoampere sink
+   pulled it back, so it settled over milliseconds, after every transient bench had ended.
+   With the 0.15/20 um leak devices vbl did the same, 149 mV above its settled value when
+   the reset released at slow_cold (vboset, interim design). A branch at nanoamperes enabled
+   only during the reset cannot set the picoampere replica's level: a short diode's level
+   at the bias mirror's 2 nA differed from it by -48 to +5 mV over the corners, because the
+   ratio of the two currents ranges from 131 to 317. Fix: vbl and vbo both come from
+   diodes carrying about 2 nA at all times, with the coupling capacitor removed. Both are
+   within 2.4 mV of their settled values at release (vboset, every corner).
+
+Wide-finger bias diodes spread the leak current
+   With single-finger 4.8/2 um bias diodes the output-side pair's saturating current was
+   1.6 pA at slow_hot and 9.6 pA at fast_hot, and the gate sat 48.9 mV under its output at
+   slow_hot (qfgdc). The narrow-width effect of the 0.15 um leak devices differs from that
+   of a wide diode over process and temperature. Fix: diodes of 16 fingers of 0.15 um, which
+   keep the stack current within 5.7 to 8.4 pA over the four corners.
+
+Leak cell DRC on the first drawing
+   The kit's DRC found three kinds of violation. The Metal1 of the contacts on the shared
+   s1 and s3 diffusions was under the 0.09 um2 minimum area (M1.d), so it was widened. The
+   substrate tie ring was drawn as four strips with 0.3 um gaps, which left its pSD 0.24 um
+   apart (pSD.b), so one pSD rectangle now covers each side. The ring's lower side was
+   0.41 um from the nBuLay of the vdd well's tap (NBL.f asks 0.5 um), so it was moved down.
+
+Gate drop too small for its unit check
+   With the 2 nA bias diodes the gate sits 0.48 mV under its output at slow_cold (qfgdc,
+   extracted), and signoff refused the figure as possibly missing its unit prefix. The
+   qfgdc bench now lists gate_drop_mv as printed in mV, and vboset does the same for
+   vbo_err_mv, which is also under 1 mV at some corners.
+
+Timestep failure at the reset edge in the 4 ms benches
+   thd1k at slow_cold on the extracted cell stopped with "Timestep too small" at 29.4 us,
+   with a 2 us step limit and again with 0.5 us steps, and vboset stopped at tt and
+   slow_cold with some step settings. This is the failure described under NaN at reset
+   edges. thd1k runs with a 1 us step limit and vboset with 0.2 us print steps and a 1 us
+   limit, which finished at every corner on the schematic and on the extracted cell.
+
 Thin-oxide NMOS cannot sink picoamperes at fast_hot
    The replica's reference current was first mirrored down with sg13_lv_nmos devices, which
    conduct nanoamperes at zero gate drive at ff and 85 C. Fix: the last mirror stage uses
