@@ -118,3 +118,67 @@ Cases of the second review
      - serious
      - A vcm detector in the reset holds phase A until vcm exceeds about 0.5 V.
      - startlate (vcm 100 us after vdd, code 3), row startup_late_vcm
+
+Review before the core is drawn
+-------------------------------
+
+Once the whole circuit worked on the schematic at three corners, the plan for closing the
+corners and drawing the core was reviewed again, hunting what breaks once the core is drawn
+and extracted, at a new corner and at the limits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - bw18 gave 1.07 MHz at ss, 1.08 V, 85 C with wcs passives, a corner that was not
+       locked, 7 % above the row before any wiring was extracted.
+     - serious
+     - slow_hot is a locked corner. The Miller capacitors were cut from 2 pF to 1.35 pF, which
+       the 90 deg phase margin allowed: bw18 at slow_hot is 1.54 MHz on the extracted OTA.
+     - every row without a corners key, now at slow_hot; bw18, loop0, loopcm
+   * - D2
+     - The planted leak fault patched only the leak schematic, which the rows no longer
+       simulate once the cell is drawn.
+     - serious
+     - The fault patches the schematic and the layout script together and rebuilds the
+       layout. The layout fault (gate-side well tied to the output) patches the script alone.
+     - faults check of both configurations
+   * - D3
+     - Transient runs stopped with "timestep too small" at reset edges; mc18 lost 12 of 100
+       samples at slow_cold.
+     - serious
+     - RESET_D3_FIX
+     - mc18 (100 of 100 must finish); startup at every corner; make robust
+   * - D4
+     - The supply detector tripped near 1.03 V at slow_hot, 50 mV under the lowest supply.
+     - serious
+     - RESET_D4_FIX
+     - own row supply_trip (bench trip) at the four corners; make robust
+   * - D5
+     - The output-side leak bias vbo was pulled down by picoamperes and settled milliseconds
+       after every transient bench had ended.
+     - serious
+     - Both leak biases (vbl and each stack's vbo) now come from diodes at about 2 nA, so they
+       settle within microseconds of power-up with no coupling capacitor.
+     - own row leak_bias_release (bench vboset) at the four corners
+   * - D6
+     - Dropping every wire load of a drawn cell's nets would leave the wiring between cells
+       counted nowhere.
+     - minor
+     - The top level keeps its estimated loads on the nets between cells. The drawn cells had
+       no estimated loads of their own.
+     - every extracted row
+   * - D7
+     - THD at 12 dB, 1.2 Vpp, 1 kHz gave -56.1 dBc at fast_hot: the leak stack saturated at
+       23 pA against the feedback capacitor's current.
+     - serious
+     - The replica diode ran in its linear region at fast_hot (13 mV across it) and set three
+       times the design current. Leak devices of 0.15/20 um on diodes of narrow fingers now
+       hold the stack near 7 pA at every corner.
+     - own row thd_1khz_leak (bench thd1k) at fast_hot, run at every corner
