@@ -50,5 +50,9 @@ func: deps
 	signoff sim $(CONFIG) func --corner tt --out build/func
 	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func.dat build/func_tt.png
 
+# reset edge population outside CI: stops and finishes over perturbed power-ups and mc18 samples
+robust:
+	$(PYTHON) scripts/robust.py --out build/robust -j $(or $(JOBS),2)
+
 clean:
 	rm -rf build

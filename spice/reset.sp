@@ -48,7 +48,7 @@ XC1  c1 vss cap_cmim w=31u l=31u                 ; 1.44 pF: ~20 us to the compar
 * comparator without positive feedback: c1 is monotonic while hold is low
 XP1  s1 c1 vdd vdd sg13_lv_pmos w=0.3u l=2u      ; long l: gain of ~20, crowbar under 1 uA
 XN1  s1 c1 vss vss sg13_lv_nmos w=0.3u l=2u
-XCS1 s1 vss cap_cmim w=4u l=4u                   ; 25 fF: s1 slews in ~0.1 us
+XCS1 s1 vss cap_cmim w=12u l=12u                 ; 0.2 pF: s1 slews in ~0.5 us
 XT1  t1 s1 vdd vss sg13g2_inv_1
 XO1  rsv t1 ok vdd vss sg13g2_nand2_1
 XO2  rsvb rsv vdd vss sg13g2_inv_1
@@ -61,7 +61,7 @@ XCM2 m2 vdd cap_cmim w=4u l=4u                   ; 25 fF on the source node
 XC2  c2 vss cap_cmim w=22u l=22u                 ; 0.73 pF: ~10 us
 XP2  s2 c2 vdd vdd sg13_lv_pmos w=0.3u l=2u
 XN2  s2 c2 vss vss sg13_lv_nmos w=0.3u l=2u
-XCS2 s2 vss cap_cmim w=4u l=4u
+XCS2 s2 vss cap_cmim w=12u l=12u
 XT2  t2 s2 vdd vss sg13g2_inv_1
 XO3  rsf t2 rsvb vdd vss sg13g2_nand2_1
 XO4  rsfb rsf vdd vss sg13g2_inv_1
