@@ -67,15 +67,15 @@ end
 if cs eq 3 or cs eq 4
   let tlast = 110e-6
 end
-if cs eq 5
-  let tlast = 305e-6
-end
-* whether the dip restarted the reset, printed only: a dip that stays above the
-* falling trip leaves the reset open
+* whether the dip restarted the reset; a dip that stays above the falling trip
+* leaves the reset open, and then only the end state is checked
 let rerun = 1
 if cs eq 5
   meas tran rsv_dip max v(x1.xc.rsv) from=160u to=305u
   let rerun = rsv_dip gt 0.3
+  if rerun gt 0
+    let tlast = 305e-6
+  end
 end
 
 * outputs against vcm over the last 20 us
