@@ -12,7 +12,7 @@ crsv rsv 0 30f
 crsf rsf 0 20f
 
 .control
-save v(vdd) v(xr.sok) v(rsf)
+save v(vdd) v(xr.sok) v(xr.ok) v(rsv) v(rsf) v(ibias)
 tran 1u 2.2m 0 1u uic
 * sok crosses half the supply; below 0.3 V (first 0.25 ms) no gate is defined
 let d = v(xr.sok) - 0.5 * v(vdd)
@@ -22,5 +22,17 @@ meas tran trip_v find v(vdd) at=t_rise
 meas tran trip_fall_v find v(vdd) at=t_fall
 let hyst_mv = 1000 * (trip_v - trip_fall_v)
 print trip_v trip_fall_v hyst_mv
+* phase lengths after the trip, on the slow ramp
+let dk = v(xr.ok) - 0.5 * v(vdd)
+let dv = v(rsv) - 0.5 * v(vdd)
+let df = v(rsf) - 0.5 * v(vdd)
+meas tran t_ok when dk=0 rise=1 td=0.3m
+meas tran t_rsv when dv=0 fall=1 td=0.3m
+meas tran t_rsf when df=0 fall=1 td=0.3m
+let phase_a_us = 1e6 * (t_rsv - t_ok)
+let phase_b_us = 1e6 * (t_rsf - t_rsv)
+print phase_a_us phase_b_us
+* the pin current's path while vdd is still near 0 V (13 mV at 10 us)
+meas tran ibias_low_vdd_v find v(ibias) at=10u
 .endc
 .end

@@ -58,38 +58,58 @@ Reset
 -----
 
 The reset holds phase A while the supply detector, the bias detector or the vcm detector is
-low, or while rst is high, and for a further delay of about 20 us; phase B follows for about
-10 us. During both phases the gain decode drops every bank enable, so all bank sections sit on
-vcm and the charge stored at release holds no sample of the input.
+low, or while rst is high, and for a further delay set by timer 1; phase B follows for the delay
+of timer 2. During both phases the gain decode drops every bank enable, so all bank sections sit
+on vcm and the charge stored at release holds no sample of the input.
 
-Reset checks outside CI
------------------------
-
-These runs used throw-away decks of the whole circuit without the ADC clock, with the blocks of
-this commit, once per corner. They are not in the repository.
+The supply detector compares a fraction of vdd from an rhigh divider (0.52 of vdd, 0.5 uA at
+1.2 V) with the gate of a 0.5/10 um NMOS that carries the 0.4 uA pull-up from the bias mirror.
+That density, about 10 uA per square, is the device's zero-TC point. In a throw-away DC sweep of
+a 1/10 um sg13_lv_nmos at 1 uA, vgs was:
 
 .. list-table::
    :header-rows: 1
 
-   * - case
-     - tt
-     - slow_cold
-     - fast_hot
-   * - 1 ms supply ramp: reset release, vdd at release
-     - 748 us, 0.90 V
-     - 812 us, 0.88 V
-     - 724 us, 0.96 V
-   * - ibias 100 us after vdd: release after ibias
-     - 28 us
-     - stopped (NaN, see the design failures)
-     - 24 us
-   * - supply dip to 0.7 V
-     - stopped at the power-up release (NaN)
-     - stopped at the power-up release (NaN)
-     - re-armed, released 24 us after vdd recovered
+   * - process
+     - -40 C
+     - 27 C
+     - 85 C
+   * - ss
+     - 0.482 V
+     -
+     - 0.484 V
+   * - tt
+     - 0.442 V
+     - 0.442 V
+     - 0.443 V
+   * - ff
+     - 0.403 V
+     -
+     - 0.403 V
 
-Counting back the 30 us of phases A and B, the supply detector trips near 0.85 to 0.92 V on a
-1 ms ramp, below the intended 0.95 V. The outputs still ended within 5.3 mV of vcm.
+The trip therefore follows the process corner and hardly the temperature. Once vdd is good, a
+PMOS shorts the top piece of R1, which lowers the falling trip.
+
+Every node that the detectors and timers drive with less than a microampere carries a cap_cmim
+(0.1 pF on each detector node, on the divider tap and on the mirror gate pd), the timer
+comparators have no positive feedback and drive 0.2 pF, and the logic is long-channel gates
+(L 1 um) with 25 fF on each output in place of standard cells. The design failures (Reset) say
+why.
+
+TRIP_TABLE
+
+Reset edge population
+---------------------
+
+``make robust`` runs scripts/robust.py: the robust bench (bench/robust.sp, one perturbed
+power-up chosen by its parameter ``case``) at every corner, and the mc18 bench with 100
+mismatch samples at slow_cold and at slow_hot, two ngspice runs at a time, through ``signoff sim``
+into build/robust. A run stopped when its ngspice log holds an error or "timestep too small"; a
+robust run passes when the reset released after the last perturbation and both outputs ended
+within 30 mV of vcm, an mc18 sample when its reset was open at 95 us. The script prints each run
+as it ends and a table at the end, and exits with 1 on any stop or failure.
+
+POP_TABLE
 
 Noise of the poly resistors
 ---------------------------

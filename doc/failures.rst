@@ -91,3 +91,39 @@ NaN at reset edges at slow_cold (open)
    other benches. The kit's PSP models are compiled with OpenVAF without voltage limiting, which
    is the suspected cause; it was not confirmed. The rows hit are listed in signoff/pending with
    the figures of the runs that finished.
+
+Reset
+-----
+
+The figures below are from the schematic, from ``signoff sim`` of the robust, trip and mc18
+benches into a run folder, or from the failing run's own deck rerun with more nodes saved.
+
+Solver stops at the switching of a standard cell on a slow node
+   On the first cut, robust case 1 (10 us ramp) and case 4 (vcm late) stopped at tt with
+   "Timestep too small ... trouble with node ibias", at 26.5 us and 111.9 us, and startup
+   stopped at slow_cold at 41.5 us. In each, a slow node (a Schmitt trigger on its timer
+   capacitor, or the vcm detector) was crossing the threshold of the sg13g2_inv_1 that followed
+   it. A kit capacitor of 0.1 pF on every detector node, the rhigh divider and comparators
+   without positive feedback cleared the 24 robust runs but one (slow_cold case 1, at 29.9 us),
+   and 1 of 20 mc18 samples at slow_cold still stopped (sample 2, at 32.1 us, with the comparator
+   output at 0.60 V and the standard inverter after it at 5 mV). Output drivers that slowed rsv
+   and rsf to 0.1 us edges moved the stop to sample 4 (32.2 us, the same inverter starting to
+   switch). That inverter alone replaced by a long-channel one with 25 fF on its output let the
+   sample-4 deck finish. Fix: every gate of the reset is a long-channel gate (L 1 um) with a
+   cap_cmim of 25 fF on its output, and each timer comparator drives 0.2 pF. The solver's node
+   name is no guide: ibias is named in every stop, whatever switched. Why a standard cell's
+   crossing gives a NaN in the Newton iteration was not found; the kit's PSP models have no
+   voltage limiting, which would let one wild iterate reach a bias where they return NaN.
+
+Supply detector trips too close to the lowest supply
+   The first detector tripped where vdd equalled the vgs of a 0.15/23 um NMOS at 0.5 uA, a
+   current density far above its zero-TC point, so the trip rose with temperature: 1.03 V at
+   slow_hot. Fix: an rhigh divider (0.52 of vdd) onto a 0.5/10 um NMOS at the 0.4 uA pull-up,
+   near 10 uA per square, where vgs stays within 2 mV from -40 to 85 C. The rising trip is now
+   0.93 V at slow_cold and 0.75 V at fast_hot (trip bench).
+
+A supply dip at fast_hot stays above the falling trip (open)
+   At fast_hot a dip to 58 % of 1.32 V is 0.766 V, above the falling trip of 0.73 V, so the reset
+   does not run again; the outputs stay within 4 mV of vcm through it (robust case 5). The trip
+   follows the NMOS threshold, 0.75 V at ff against 0.93 V at ss; a pull-up current that rises
+   with the process corner would narrow that spread, and was not tried.

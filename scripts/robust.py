@@ -135,7 +135,7 @@ def main():
     ap.add_argument("--samples", type=int, default=100, help="mc18 samples per corner")
     ap.add_argument("--corners", default=",".join(CORNERS))
     ap.add_argument("--cases", default=",".join(str(c) for c in CASES))
-    ap.add_argument("--no-mc", action="store_true", help="leave out the mc18 samples")
+    ap.add_argument("--mc-corners", default="slow_cold,slow_hot", help="mc18 corners; empty leaves them out")
     args = ap.parse_args()
 
     corners = args.corners.split(",")
@@ -155,15 +155,14 @@ def main():
             print(f"robust {c:9s} case {k} ({CASES[k]}): {verdict}, {words}", flush=True)
 
     mc = {}
-    if not args.no_mc:
-        for c in ("slow_cold", "slow_hot"):
-            print(f"mc18 {c}: {args.samples} samples", flush=True)
-            counts, stops = mc18(args.out, c, args.samples, args.j)
-            mc[c] = counts
-            print(f"mc18 {c}: {counts['stopped']} stopped, "
-                  f"{counts['passed'] + counts['failed']} finished "
-                  f"({counts['failed']} without the reset open)"
-                  + (f"; stopped: {', '.join(stops)}" if stops else ""), flush=True)
+    for c in [c for c in args.mc_corners.split(",") if c]:
+        print(f"mc18 {c}: {args.samples} samples", flush=True)
+        counts, stops = mc18(args.out, c, args.samples, args.j)
+        mc[c] = counts
+        print(f"mc18 {c}: {counts['stopped']} stopped, "
+              f"{counts['passed'] + counts['failed']} finished "
+              f"({counts['failed']} without the reset open)"
+              + (f"; stopped: {', '.join(stops)}" if stops else ""), flush=True)
 
     print("\nsummary (stopped / finished; a finished run that fails its checks is counted in brackets)")
     print(f"{'case':34s}" + "".join(f"{c:>12s}" for c in corners))

@@ -80,13 +80,13 @@ XCC1 s1 vss cap_cmim w=12u l=12u                 ; 0.2 pF: s1 slews in ~0.5 us
 * t1 = not s1
 XPT1 t1 s1 vdd vdd sg13_lv_pmos w=0.3u l=1u
 XNT1 t1 s1 vss vss sg13_lv_nmos w=0.3u l=1u
-XCT1 t1 vss cap_cmim w=4u l=4u
+XCT1 t1 vss cap_cmim w=12u l=12u                 ; 0.2 pF: the release edge spans several time steps
 * rsv = not (t1 and ok)
 XPA1 rsv t1 vdd vdd sg13_lv_pmos w=0.3u l=1u
 XPA2 rsv ok vdd vdd sg13_lv_pmos w=0.3u l=1u
 XNA1 rsv t1 a1 vss sg13_lv_nmos w=0.6u l=1u
 XNA2 a1 ok vss vss sg13_lv_nmos w=0.6u l=1u
-XCA1 rsv vss cap_cmim w=4u l=4u                  ; beside 30 fF of wiring
+XCA1 rsv vss cap_cmim w=8u l=8u                   ; 0.1 pF beside 30 fF of wiring
 * rsvb = not rsv
 XPA3 rsvb rsv vdd vdd sg13_lv_pmos w=0.3u l=1u
 XNA3 rsvb rsv vss vss sg13_lv_nmos w=0.3u l=1u
@@ -104,13 +104,13 @@ XCC2 s2 vss cap_cmim w=12u l=12u
 * t2 = not s2
 XPT2 t2 s2 vdd vdd sg13_lv_pmos w=0.3u l=1u
 XNT2 t2 s2 vss vss sg13_lv_nmos w=0.3u l=1u
-XCT2 t2 vss cap_cmim w=4u l=4u
+XCT2 t2 vss cap_cmim w=12u l=12u                 ; 0.2 pF, as t1
 * rsf = not (t2 and rsvb)
 XPF1 rsf t2 vdd vdd sg13_lv_pmos w=0.3u l=1u
 XPF2 rsf rsvb vdd vdd sg13_lv_pmos w=0.3u l=1u
 XNF1 rsf t2 f1 vss sg13_lv_nmos w=0.6u l=1u
 XNF2 f1 rsvb vss vss sg13_lv_nmos w=0.6u l=1u
-XCF1 rsf vss cap_cmim w=4u l=4u                  ; beside 20 fF of wiring and both XF1 gates
+XCF1 rsf vss cap_cmim w=8u l=8u                   ; 0.1 pF beside 20 fF of wiring and both XF1 gates
 * rsfb = not rsf
 XPF3 rsfb rsf vdd vdd sg13_lv_pmos w=0.3u l=1u
 XNF3 rsfb rsf vss vss sg13_lv_nmos w=0.3u l=1u
