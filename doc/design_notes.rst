@@ -96,7 +96,55 @@ comparators have no positive feedback and drive 0.2 pF, and the logic is long-ch
 (L 1 um) with 25 fF on each output in place of standard cells. The design failures (Reset) say
 why.
 
-TRIP_TABLE
+The trip bench (bench/trip.sp, bias and reset alone, schematic) ramps vdd from 0 to the corner's
+supply in 1 ms, holds it and ramps it down to 0.4 V in 1 ms, and reads the supply where the
+detector output crosses half the supply; ``signoff sim signoff/tahr_gain.toml trip --corner
+CORNER``. The own row supply_trip holds the rising trip to at most 0.95 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - rising trip (V)
+     - 0.840
+     - 0.932
+     - 0.917
+     - 0.755
+   * - falling trip (V)
+     - 0.823
+     - 0.910
+     - 0.899
+     - 0.744
+   * - hysteresis (mV)
+     - 16.6
+     - 21.7
+     - 18.0
+     - 11.3
+   * - phase A after the trip (us)
+     - 10.2
+     - 14.3
+     - 13.4
+     - 6.8
+   * - phase B (us)
+     - 5.2
+     - 7.3
+     - 6.7
+     - 3.6
+   * - ibias pin with vdd at 13 mV (V)
+     - 0.387
+     - 0.442
+     - 0.416
+     - 0.334
+
+The trip follows the NMOS threshold, so fast_hot trips 0.18 V under slow_cold. The phases are
+timed at the supply where the detector trips; their comparators, plain inverters, switch lower
+than the Schmitt triggers of the first cut, so phases A and B are shorter than the 20 and 10 us
+of the first cut. The pin current always has the reference diode, which needs no supply: the
+ibias pin sits at 0.33 to 0.44 V while vdd is still at 13 mV.
 
 Reset edge population
 ---------------------
@@ -109,7 +157,103 @@ robust run passes when the reset released after the last perturbation and both o
 within 30 mV of vcm, an mc18 sample when its reset was open at 95 us. The script prints each run
 as it ends and a table at the end, and exits with 1 on any stop or failure.
 
-POP_TABLE
+Result on the schematic, on the commit that adds the 0.2 pF comparator followers (stopped /
+finished; every finished run passed its checks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1: 10 us supply ramp
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - 2: 1 ms supply ramp
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - 3: ibias 100 us after vdd
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - 4: vcm 100 us after vdd
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - 5: supply dip to 58 % for 150 us
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - 6: inputs at 4x full scale through the ramp
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+     - 0 / 1
+   * - mc18, 100 samples
+     -
+     - 0 / 100
+     - MC_HOT
+     -
+
+Release after the last perturbation and the larger output offset from vcm at the end, from the
+same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 1: 10 us supply ramp
+     - 26.6 us, 0.57 mV
+     - 32.0 us, 5.39 mV
+     - 31.0 us, 6.64 mV
+     - 22.7 us, 3.74 mV
+   * - 2: 1 ms supply ramp
+     - 714.7 us, 0.70 mV
+     - 884.2 us, 5.34 mV
+     - 868.4 us, 6.62 mV
+     - 582.1 us, 3.19 mV
+   * - 3: ibias late (arrives at 111 us)
+     - 130.9 us, 0.57 mV
+     - 134.6 us, 5.39 mV
+     - 133.7 us, 6.63 mV
+     - 128.3 us, 3.74 mV
+   * - 4: vcm late (arrives at 111 us)
+     - 131.1 us, 0.58 mV
+     - 135.1 us, 5.39 mV
+     - 134.4 us, 6.64 mV
+     - 128.5 us, 3.74 mV
+   * - 5: dip (vdd back at 310 us)
+     - 326.1 us, 0.57 mV
+     - 331.8 us, 5.39 mV
+     - 330.8 us, 6.63 mV
+     - no rerun, 3.73 mV
+   * - 6: 4x overload until 100 us
+     - 26.6 us, 1.03 mV
+     - 32.0 us, 5.48 mV
+     - 31.0 us, 7.30 mV
+     - 22.7 us, 11.27 mV
+
+At fast_hot the dip, to 0.766 V, stays above the falling trip of 0.744 V, so the reset stays
+open through it. The previous commit, without those capacitors, gave the same 24 robust runs
+and 100 of 100 mc18 samples at slow_hot, but 2 of 100 mc18 samples at slow_cold stopped
+(samples 78 and 97). The smallest deck that showed a stop is one mc18 sample at slow_cold
+(about 20 s); no stop is left in the population above. The same commit's startup, startlate and
+overload runs at slow_cold and slow_hot all finished: startup settles in 0 us at both, startlate
+in 1.6 and 0.9 us, overload recovers in 3.1 and 3.7 us. The extracted core is not built yet, so
+the population has not been run on it.
 
 Noise of the poly resistors
 ---------------------------

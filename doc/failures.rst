@@ -98,7 +98,7 @@ Reset
 The figures below are from the schematic, from ``signoff sim`` of the robust, trip and mc18
 benches into a run folder, or from the failing run's own deck rerun with more nodes saved.
 
-Solver stops at the switching of a standard cell on a slow node
+Solver stops where a gate after a slow node begins to switch
    On the first cut, robust case 1 (10 us ramp) and case 4 (vcm late) stopped at tt with
    "Timestep too small ... trouble with node ibias", at 26.5 us and 111.9 us, and startup
    stopped at slow_cold at 41.5 us. In each, a slow node (a Schmitt trigger on its timer
@@ -109,21 +109,28 @@ Solver stops at the switching of a standard cell on a slow node
    output at 0.60 V and the standard inverter after it at 5 mV). Output drivers that slowed rsv
    and rsf to 0.1 us edges moved the stop to sample 4 (32.2 us, the same inverter starting to
    switch). That inverter alone replaced by a long-channel one with 25 fF on its output let the
-   sample-4 deck finish. Fix: every gate of the reset is a long-channel gate (L 1 um) with a
-   cap_cmim of 25 fF on its output, and each timer comparator drives 0.2 pF. The solver's node
-   name is no guide: ibias is named in every stop, whatever switched. Why a standard cell's
-   crossing gives a NaN in the Newton iteration was not found; the kit's PSP models have no
-   voltage limiting, which would let one wild iterate reach a bias where they return NaN.
+   sample-4 deck finish. Every gate of the reset then became a long-channel gate (L 1 um) with
+   a cap_cmim of 25 fF on its output, and each timer comparator drives 0.2 pF: the whole
+   population (Reset edge population in the design notes) gave 2 stops in 224 runs, mc18 samples
+   78 and 97 at slow_cold, at 30.4 and 31.6 us, both again as the follower of the phase-B
+   comparator began to switch (its input at 0.57 V, its output at 5 to 6 mV), now a long-channel
+   inverter. Either 0.2 pF on that follower's output or 0.1 pF on rsf let both decks finish.
+   Fix: 0.2 pF on both comparator followers and 0.1 pF on rsv and rsf, so that the release
+   spans several of the bench's 0.1 us steps; then 100 of 100 mc18 samples at slow_cold and all
+   24 robust runs finished. The solver's node name is no guide: ibias is named in every stop,
+   whatever switched. Why that first step of a gate's switching gives a NaN in the Newton
+   iteration was not found; the kit's PSP models have no voltage limiting, which would let one
+   wild iterate reach a bias where they return NaN.
 
 Supply detector trips too close to the lowest supply
    The first detector tripped where vdd equalled the vgs of a 0.15/23 um NMOS at 0.5 uA, a
    current density far above its zero-TC point, so the trip rose with temperature: 1.03 V at
    slow_hot. Fix: an rhigh divider (0.52 of vdd) onto a 0.5/10 um NMOS at the 0.4 uA pull-up,
    near 10 uA per square, where vgs stays within 2 mV from -40 to 85 C. The rising trip is now
-   0.93 V at slow_cold and 0.75 V at fast_hot (trip bench).
+   0.932 V at slow_cold, 0.917 V at slow_hot, 0.840 V at tt and 0.755 V at fast_hot (trip bench).
 
 A supply dip at fast_hot stays above the falling trip (open)
-   At fast_hot a dip to 58 % of 1.32 V is 0.766 V, above the falling trip of 0.73 V, so the reset
+   At fast_hot a dip to 58 % of 1.32 V is 0.766 V, above the falling trip of 0.744 V, so the reset
    does not run again; the outputs stay within 4 mV of vcm through it (robust case 5). The trip
-   follows the NMOS threshold, 0.75 V at ff against 0.93 V at ss; a pull-up current that rises
+   follows the NMOS threshold, 0.755 V at ff against 0.932 V at ss; a pull-up current that rises
    with the process corner would narrow that spread, and was not tried.
