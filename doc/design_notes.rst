@@ -158,7 +158,8 @@ within 30 mV of vcm, an mc18 sample when its reset was open at 95 us. The script
 as it ends and a table at the end, and exits with 1 on any stop or failure.
 
 Result on the schematic, on the commit that adds the 0.2 pF comparator followers (stopped /
-finished; every finished run passed its checks):
+finished; every finished run passed its checks). The mc18 samples at slow_hot ran as a second
+call of the script, ``--corners tt --cases 1 --mc-corners slow_hot``:
 
 .. list-table::
    :header-rows: 1
@@ -201,7 +202,7 @@ finished; every finished run passed its checks):
    * - mc18, 100 samples
      -
      - 0 / 100
-     - MC_HOT
+     - 0 / 100
      -
 
 Release after the last perturbation and the larger output offset from vcm at the end, from the
