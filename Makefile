@@ -68,5 +68,9 @@ plots: layout
 crossings: deps
 	$(PYTHON) scripts/crossings.py
 
+# reset edge population outside CI: stops and finishes over perturbed power-ups and mc18 samples
+robust:
+	$(PYTHON) scripts/robust.py --out build/robust -j $(or $(JOBS),2)
+
 clean:
 	rm -rf build
