@@ -153,12 +153,18 @@ and extracted, at a new corner and at the limits.
      - Transient runs stopped with "timestep too small" at reset edges; mc18 lost 12 of 100
        samples at slow_cold.
      - serious
-     - RESET_D3_FIX
+     - Every reset node driven by less than a microampere carries a cap_cmim, the timer
+       comparators have no positive feedback and drive 0.2 pF, rsv and rsf carry 0.1 pF, and
+       the reset's logic is long-channel gates with 25 fF on each output in place of standard
+       cells, so no edge is resolved in one time step. The ibias pin always has its reference
+       diode. The population showed zero stops (Design notes, Reset edge population).
      - mc18 (100 of 100 must finish); startup at every corner; make robust
    * - D4
      - The supply detector tripped near 1.03 V at slow_hot, 50 mV under the lowest supply.
      - serious
-     - RESET_D4_FIX
+     - The detector compares an rhigh divider's tap with an NMOS held at its zero-TC current
+       density. It trips at 0.84 V (tt), 0.93 V (slow_cold), 0.92 V (slow_hot) and 0.76 V
+       (fast_hot) on a 1 ms ramp.
      - own row supply_trip (bench trip) at the four corners; make robust
    * - D5
      - The output-side leak bias vbo was pulled down by picoamperes and settled milliseconds

@@ -39,9 +39,10 @@ def run(corner, block, bench, at, out):
         if match:
             rows.append((match.group(1), match.group(2), match.group(3)))
     figures = ""
+    heading = re.compile(rf"^{re.escape(bench)} {re.escape(corner)}( [^:]*)?: ")
     for line in result.stdout.splitlines():
-        if line.startswith(f"{bench} {corner}:"):
-            figures = line.split(":", 1)[1].strip()
+        if heading.match(line):
+            figures = line.split(": ", 1)[1].strip()
     status = "ran" if result.returncode == 0 and figures else "stopped"
     return corner, block, bench, at, status, figures, rows, result
 
