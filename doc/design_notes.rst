@@ -625,3 +625,43 @@ OTA) at the same operating point. ngspice's ``show`` on the input devices gives 
 tunnelling a side for the schematic's one four-finger device and 5.54 pA for the four single
 fingers that Magic extracts, most of it in the gate-to-drain part (0.75 pA against 1.58 pA).
 The gate drop stays at 3.3 mV.
+
+Layout rule figures
+-------------------
+
+``make rules`` measures two of the kit's rules on each drawn cell's GDS with KLayout's region
+operations (measure/layout_rules.py), beside the kit's DRC, which remains the check. LU.b is
+the farthest point of N+ active outside a well from a contacted substrate tie, sampled on a
+0.05 um grid. The wide-line figure is the smallest space from a line wider than the rule's
+width to any shape beside it over a parallel run above the rule's run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - rule
+     - ota
+     - qfg_leak
+   * - LU.b, farthest N+ from a substrate tie (um)
+     - at most 20
+     - 4.10
+     - 3.80
+   * - Metal1, space beside lines wider than 0.3 um, run above 1 um (um)
+     - at least 0.22
+     - 0.73
+     - 0.71
+   * - Metal2, space beside lines wider than 0.39 um, run above 1 um (um)
+     - at least 0.24
+     - 0.50
+     - no neighbour within 0.96 um
+   * - Metal3, space beside lines wider than 0.39 um, run above 1 um (um)
+     - at least 0.24
+     - 0.60
+     - no such line
+   * - Metal4 and Metal5, the same
+     - at least 0.24
+     - no neighbour within 0.96 um
+     - no such line
+
+Neither cell has a line wider than 10 um beside another shape, nor any TopMetal2. The figures
+are from the GDS that ``make layout`` wrote on the commit that adds this section.
