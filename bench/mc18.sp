@@ -21,7 +21,9 @@ vrst rst 0 {0 + 0}
 
 .control
 save v(sp) v(sn) v(outp) v(outn) v(x1.xc.rsf) v(x1.xc.rsv)
-tran 0.2u 200u 0 0.1u uic
+* A 50 ns step limit: with 100 ns, 2 of the first 26 slow_cold samples stopped at the reset
+* release (Design failures, Reset).
+tran 0.2u 200u 0 0.05u uic
 
 * offset is held from the reset release, so the reset must be open first
 meas tran rsf_end find v(x1.xc.rsf) at=95u

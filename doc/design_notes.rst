@@ -665,3 +665,95 @@ width to any shape beside it over a parallel run above the rule's run.
 
 Neither cell has a line wider than 10 um beside another shape, nor any TopMetal2. The figures
 are from the GDS that ``make layout`` wrote on the commit that adds this section.
+
+Corner crossings
+----------------
+
+``make crossings`` runs each block's shortest bench once at the crossings that the ranges
+allow, outside CI, through scripts/crossings.toml, which adds these corners to the sign-off
+configuration. The figures below are from that run on the commit that adds this section, with
+the ota and qfg_leak cells extracted and the other blocks on the schematic. Every row named
+was met where it was measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench (row)
+     - ss, 1.32 V, -40 C, wcs
+     - ff, 1.08 V, 85 C, bcs
+     - sf, 1.2 V, 27 C
+     - fs, 1.2 V, 27 C
+     - tt, wcs
+     - tt, bcs
+   * - gain, code 0 and 3 (dB)
+     - -0.041, -0.038
+     - -0.073, -0.073
+     - -0.053, -0.053
+     - -0.055, -0.055
+     - -0.053, -0.053
+     - -0.056, -0.056
+   * - bw18 (MHz)
+     - 2.18
+     - 2.08
+     - 2.06
+     - 2.12
+     - 1.88
+     - 2.35
+   * - loop0 phase margin (deg)
+     - 88.3
+     - 84.7
+     - 86.5
+     - 86.1
+     - 87.4
+     - 85.0
+   * - loopcm phase margin (deg)
+     - 74.4
+     - 64.2
+     - 69.9
+     - 69.6
+     - 72.7
+     - 65.8
+   * - hp corner (Hz)
+     - no operating point, see below
+     - 22.3
+     - 23.2
+     - 19.2
+     - 18.7
+     - 22.8
+   * - qfgdc gate drop (mV), leak current (pA)
+     - no operating point, see below
+     - 37.4, 8.39
+     - 6.95, 7.78
+     - 32.4, 6.39
+     - 16.7, 6.87
+     - 16.7, 6.87
+   * - power (uW)
+     - 175
+     - 133
+     - 152
+     - 150
+     - 151
+     - 151
+   * - trip, rising supply trip (V)
+     - 0.932
+     - 0.755
+     - 0.883
+     - 0.798
+     - 0.840
+     - 0.840
+   * - startup (us after the ramp)
+     - 24.0
+     - 12.0
+     - 18.9
+     - 16.0
+     - 19.0
+     - 15.0
+
+At ss, 1.32 V, -40 C the small-signal benches find no DC operating point: gmin and source
+stepping fail, qfgdc's transient operating point stops, and hp's leaves the nanoampere leak
+bias unsettled (vbl at 0.43 V, where a 3 ms transient from power-up at the same crossing
+settles it at 0.255 V), so the leak looks open and the corner lies below the sweep's 0.1 Hz.
+The circuit itself works there: startup settles in 24 us with a gain error of -0.038 dB, and
+vboset (``signoff sim scripts/crossings.toml vboset --corner ss_1v32_cold``) gives vbl and vbo
+settled at release within 1.1 mV. The case stays listed in signoff/pending until the
+small-signal fixture reaches that operating point.
