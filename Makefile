@@ -24,8 +24,9 @@ build: deps
 	@command -v signoff >/dev/null || { echo "build: signoff not found"; exit 1; }
 	@command -v $(KLAYOUT) >/dev/null || { echo "build: klayout not found"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy" || { echo "build: numpy or scipy not found"; exit 1; }
-	@echo "build: reading $(CONFIG)"
+	@echo "build: reading $(CONFIG) and $(CORE)"
 	signoff validate $(CONFIG)
+	signoff validate $(CORE)
 
 # drawn core, one script a cell
 layout: $(CELLS_DRAWN:%=build/gds/%.gds)
@@ -46,9 +47,12 @@ rules: layout
 test: deps
 	$(PYTHON) -m pytest -v tests
 
-# whole sign-off run, every bench at its corners
+# whole sign-off runs: the whole circuit, then the drawn cells alone
 signoff: layout
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIG) $(CORE); do \
+	  echo "signoff: running $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 check: build test rules signoff
 

@@ -121,22 +121,15 @@ A failed measurement took the passing branch
    could therefore write its data although the reset check had failed. Fix: each check vector
    is set to failing first and carried to later plots by the plot's name.
 
-NaN at reset edges at slow_cold (open)
-   Some transient runs stop with "timestep too small" at a reset edge: phase A or B ending, or
-   the supply detector tripping. With ngspice's debug output on, the failing Newton iterations
-   show a NaN in every node, so a device evaluation returns NaN. The stop then repeats down to
-   the smallest step. The node that the message names is the first node of the netlist and says
-   nothing about the cause. The failure is repeatable for one netlist and moves with any change.
-   It hits about one run in ten of the 100-sample mismatch run at slow_cold, and some nominal
-   runs of the reset block at every corner when the supply ramp time is varied. On the reset
-   block alone it was traced to the supply detector: without the detector 0 of 96 ramps failed,
-   against 9 of 96 with it, and a 0.1 pF capacitor on each detector node brought that to 2 of 96.
-   On the mismatch run, KLU (8 of 100 failing), rshunt of 1e15 ohm (15), cshunt of 10 fF (11),
-   a looser reltol and a smaller step limit did not remove it. On the reset block alone, cshunt
-   of 10 fF and a 20 ns step limit cut the rate to 0 and 1 of 96; they were not tried on the
-   other benches. The kit's PSP models are compiled with OpenVAF without voltage limiting, which
-   is the suspected cause; it was not confirmed. The rows hit are listed in signoff/pending with
-   the figures of the runs that finished.
+NaN at reset edges at slow_cold
+   Some transient runs of the first cut stopped with "timestep too small" at a reset edge:
+   phase A or B ending, or the supply detector tripping, about one run in ten of the 100-sample
+   mismatch run at slow_cold. With ngspice's debug output on, the failing Newton iterations
+   show a NaN in every node, so a device evaluation returns NaN; the node that the message
+   names is the first node of the netlist and says nothing about the cause. KLU, rshunt,
+   cshunt and a looser reltol did not remove it. The reset was rebuilt so that no edge is
+   resolved in one time step (Reset, below), and the mismatch run takes a 50 ns step limit
+   (Reset, Stops return on the extracted core).
 
 OTA gain-bandwidth
 ------------------
@@ -213,3 +206,13 @@ A supply dip at fast_hot stays above the falling trip (open)
    does not run again; the outputs stay within 4 mV of vcm through it (robust case 5). The trip
    follows the NMOS threshold, 0.755 V at ff against 0.932 V at ss; a pull-up current that rises
    with the process corner would narrow that spread, and was not tried.
+
+Stops return on the extracted core
+   With the drawn OTA and leak cells extracted, 2 of the first 26 mc18 samples at slow_cold
+   stopped again (samples 12 and 15, at 34.2 and 33.5 us, near the reset release), with
+   mc18's 100 ns step limit. The deck of sample 12 stopped at exactly 34.2302 us with gear
+   alone, with gmin of 1e-15 and with maxord=2, and finished with trapezoidal integration or
+   with a step limit of 50 ns or 20 ns; sample 15 finished with trapezoidal integration or
+   50 ns. Fix: mc18 runs with a 50 ns step limit, and the whole population was run again on
+   the extracted core (Reset edge population in the design notes).
+
