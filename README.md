@@ -51,7 +51,7 @@ RESULTS_TABLE
 
 You need ngspice 45, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`
 (ihp-sg13g2), Python 3 with pip, and `signoff`, the project's sign-off tool, on the path. The
-Python packages (numpy, scipy, matplotlib, pytest) are listed once in `requirements.txt`, and
+Python packages (numpy, scipy, matplotlib, pytest and klayout's module) are listed once in `requirements.txt`, and
 every make target that needs them installs them first. Only a run that ends in SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
