@@ -438,6 +438,16 @@ overload runs at slow_cold and slow_hot all finished: startup settles in 0 us at
 in 1.6 and 0.9 us, overload recovers in 3.1 and 3.7 us. The extracted core is not built yet, so
 the population has not been run on it.
 
+On the extracted core
+~~~~~~~~~~~~~~~~~~~~~
+
+The same population, run with ``make robust JOBS=6`` once the drawn ota and qfg_leak cells were
+extracted and mc18 had its 50 ns step limit, gave 0 stops in 224 runs: every robust case at
+every corner released with both outputs within 11.5 mV of vcm (the 4x overload at fast_hot
+ended farthest), and 100 of 100 mc18 samples finished with the reset open at slow_cold and at
+slow_hot. It took 20.7 minutes on six ngspice processes. With mc18's earlier 100 ns limit, 2 of
+the first 26 slow_cold samples had stopped (Design failures, Reset).
+
 Noise of the poly resistors
 ---------------------------
 
