@@ -434,9 +434,9 @@ open through it. The previous commit, without those capacitors, gave the same 24
 and 100 of 100 mc18 samples at slow_hot, but 2 of 100 mc18 samples at slow_cold stopped
 (samples 78 and 97). The smallest deck that showed a stop is one mc18 sample at slow_cold
 (about 20 s); no stop is left in the population above. The same commit's startup, startlate and
-overload runs at slow_cold and slow_hot all finished: startup settles in 0 us at both, startlate
-in 1.6 and 0.9 us, overload recovers in 3.1 and 3.7 us. The extracted core is not built yet, so
-the population has not been run on it.
+overload runs at slow_cold and slow_hot all finished: startup (the earlier bench, without the signal from the first instant) settles in 0 us at both, startlate
+in 1.6 and 0.9 us, overload recovers in 3.1 and 3.7 us.
+Those figures are from the schematic of every block, before the core was drawn.
 
 On the extracted core
 ~~~~~~~~~~~~~~~~~~~~~
