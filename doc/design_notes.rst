@@ -441,7 +441,7 @@ Those figures are from the schematic of every block, before the core was drawn.
 On the extracted core
 ~~~~~~~~~~~~~~~~~~~~~
 
-The same population, run with ``make robust JOBS=6`` once the drawn ota and qfg_leak cells were
+The same population, run with ``python3 scripts/robust.py -j 6`` (the script that ``make robust`` runs) once the drawn ota and qfg_leak cells were
 extracted and mc18 had its 50 ns step limit, gave 0 stops in 224 runs: every robust case at
 every corner released with both outputs within 11.5 mV of vcm (the 4x overload at fast_hot
 ended farthest), and 100 of 100 mc18 samples finished with the reset open at slow_cold and at
