@@ -31,11 +31,15 @@ meas tran rsv_end find v(x1.xc.rsv) at=95u
 if rsf_end gt 0.1 or rsv_end gt 0.1
   echo "mc18: reset still closed at 95 us, no figure"
 else
+  * uniform grid; the 50 ns limit can leave two steps that print with one time
+  let outp = v(outp)
+  let outn = v(outn)
   let out = v(outp) - v(outn)
   let in = v(sp) - v(sn)
+  linearize outp outn out in
   set wr_singlescale
   set wr_vecnames
-  wrdata mc18.dat v(outp) v(outn) out in
+  wrdata mc18.dat outp outn out in
 end
 .endc
 .end

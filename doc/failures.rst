@@ -216,3 +216,9 @@ Stops return on the extracted core
    50 ns. Fix: mc18 runs with a 50 ns step limit, and the whole population was run again on
    the extracted core (Reset edge population in the design notes).
 
+Mismatch sample refused for a time that did not rise
+   In the CI run after the 50 ns limit, sample 54 of mc18 at slow_cold finished, but its data
+   held two steps 1e-15 s apart that printed with one time, and the offset script refuses a
+   time that does not rise strictly. Fix: mc18 writes its record on a uniform 0.2 us grid
+   (linearize); 56 samples at slow_cold then all finished and passed.
+
