@@ -45,7 +45,45 @@ bias and vcm.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the whole sign-off run `make check` in a clean clone of commit
+b42c9bb (the CI run of 2026-12-25, 13 min 45 s on 8 cores). The ota and qfg_leak cells are
+simulated from their extracted layout (capacitance only); the other blocks are schematics with
+estimated wire loads, so signoff labels each row "on the schematic". Worst is the worst value
+over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot
+(ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+
+| row | limit | worst | where | status |
+|---|---|---|---|---|
+| gain error at 1 kHz, every code | +/- 0.3 dB | -0.070 dB | slow_hot, code 3 | met |
+| -3 dB bandwidth at 18 dB | at least 1 MHz | 1.54 MHz | slow_hot | met |
+| phase margin at 0 dB | at least 55 deg | 83.8 deg | fast_hot | met |
+| THD at 12 dB, 1.2 Vpp, 10 kHz | at most -60 dBc (stretch -70) | -76.0 dBc | slow_cold | met, stretch met |
+| mismatch yield at 18 dB, 100 samples | at least 0.97 | 100 of 100 pass | slow_cold | met |
+| high-pass corner | at most 100 Hz | 22.6 Hz | fast_hot | met |
+| supply power | at most 400 uW | 151 uW | tt | met |
+| input noise, 100 Hz to 1 MHz, 18 dB, from .noise | at most 40 uVrms (stretch) | 36.8 uVrms | slow_hot | met |
+| whole-circuit gain error, codes switched with rst | at most 0.3 dB | 0.052 dB | tt | met |
+| gain error of a 10 kHz sine at 18 dB through the ADC | +/- 0.3 dB | -0.065 dB | slow_hot | met |
+| common-mode phase margin | at least 45 deg | 63.9 deg | fast_hot | met |
+| start-up under a full-scale sine after a 10 us ramp, reset counted | at most 200 us | 23.0 us | slow_cold | met |
+| model agreement at 18 dB | at most 0.5 dB | | | pending: model not built |
+| gain-decode logic bench and flow | no failure, no negative slack, no violation | | | pending: not built |
+| gate below its output (own row) | at most 50 mV | 24.9 mV | slow_hot | met |
+| leak current over a 0.3 to 0.9 V swing (own row) | at most 50 pA | 8.34 pA | fast_hot | met |
+| phase margin in reset phase B (own row) | at least 45 deg | 77.7 deg | fast_hot | met |
+| start-up with vcm 100 us late (own row) | at most 200 us | 1.43 us | slow_cold | met |
+| recovery from overload after rst (own row) | at most 100 us | 2.88 us | slow_cold | met |
+| leak bias at reset release against 3 ms later (own row) | at most 10 mV | 2.49 mV | fast_hot | met |
+| THD at 12 dB, 1.2 Vpp, 1 kHz, leak settled (own row) | at most -60 dBc | -64.8 dBc | fast_hot | met |
+| supply detector rising trip, 1 ms ramp (own row) | at most 0.95 V | 0.932 V | slow_cold | met |
+
+The drawn cells alone, from `signoff run signoff/core.toml` in the same run: zero DRC errors and
+an LVS match for both, the OTA's open-loop unity-gain frequency with 4.1 pF a side at least
+12.5 MHz (slow_hot, limit 10.2 MHz), and one leak cell's largest current 8.34 pA (fast_hot,
+limit 50 pA). Both planted faults (the shared leak bias, patched into the schematic and the
+layout script, and the gate-side leak well tied to the output) are caught. `signoff/pending`
+lists what is still open, among them the corner crossing at ss, 1.32 V, -40 C, where the
+small-signal benches find no operating point.
 
 ## Running it
 
