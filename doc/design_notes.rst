@@ -101,7 +101,8 @@ On the same schematic, hp gives a high-pass corner of 22.6 Hz at fast_hot, gain 
 gives -0.049 dB (tt), -0.052 dB (slow_cold), -0.066 dB (slow_hot) and -0.051 dB (fast_hot),
 and thd12 gives -75.1 dBc at slow_cold. A 20-sample mc18 run at slow_cold finished 17
 samples, all passing, with offsets from -3.4 to +3.1 mV; the other three stopped with the
-timestep failure described under Design failures.
+timestep failure described under Design failures. That was before the reset was rebuilt;
+the population on the extracted core finished every sample (Reset edge population).
 
 The thd1k bench loads each output with 2 pF and the ADC's 1 pF through 1 kohm in track
 mode, without the ADC clock, so a 4 ms run takes seconds. It writes its record only if the

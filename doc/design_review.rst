@@ -38,16 +38,17 @@ Findings of the first review
      - serious
      - Two-phase reset: phase A holds the gates at vcm through transmission gates, phase B
        ties each gate to its output through a weak switch.
-     - startup (vcm at 0.6 V from the first instant, every node at 0 V); its slow_cold run is
-       pending
+     - startup (vcm at 0.6 V and a full-scale sine from the first instant, every node at
+       0 V), met at the four corners
    * - R4
      - A timer-only power-on reset releases before the OTA can run on a slow ramp, and does
        not re-arm on a dip.
      - serious
      - Release needs a supply detector (about 0.95 V), a bias detector, a vcm detector and a
        delay; the detectors re-arm phase A whenever an input drops.
-     - startup; a 1 ms ramp, a late ibias and a 0.7 V dip were run once at each corner
-       outside CI (Design notes, Reset checks outside CI; some of those runs stopped)
+     - startup; supply_trip; make robust runs 1 ms and 10 us ramps, a late ibias, a late vcm,
+       a dip to 58 % and an overload at each corner (Design notes, Reset edge population). At
+       fast_hot the dip stays above the falling trip, listed in signoff/pending
    * - R5
      - A low-resistance feedback reset switch leaves 5 to 31 deg of phase margin in phase B.
      - serious
@@ -112,7 +113,7 @@ Cases of the second review
      - serious
      - startup prints no figure unless both outputs end within 30 mV of vcm, both reset
        switches are open and a 10 kHz input is amplified at the nominal gain.
-     - startup; its slow_cold run is pending
+     - startup, met at the four corners
    * - 4
      - The reset can release before vcm arrives and leave the gates near 0 V.
      - serious
