@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots crossings clean
+.PHONY: all deps build test layout rules signoff check func plots startup crossings robust clean
 
 all: check
 
@@ -67,6 +67,12 @@ plots: layout
 	  KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r scripts/plot_layout.py -rd gds=build/gds/$$cell.gds \
 	    -rd png=doc/layout_$$cell.png || exit 1; \
 	done
+
+# start-up under signal at the slowest corner, for the datasheet
+startup: deps layout
+	signoff sim $(CONFIG) startup --corner slow_cold --out build/startup
+	$(PYTHON) scripts/plot_startup.py build/startup/spec/startup/slow_cold/startup.dat doc/startup.png \
+	  --title "startup bench at slow_cold (ss, 1.08 V, -40 C), code 3: ota and qfg_leak extracted"
 
 # corner crossings outside CI, recorded in the design notes
 crossings: deps
