@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots startup crossings robust clean
+.PHONY: all deps build test layout rules signoff check func plots startup thdsweep crossings robust clean
 
 all: check
 
@@ -73,6 +73,14 @@ startup: deps layout
 	signoff sim $(CONFIG) startup --corner slow_cold --out build/startup
 	$(PYTHON) scripts/plot_startup.py build/startup/spec/startup/slow_cold/startup.dat doc/startup.png \
 	  --title "startup bench at slow_cold (ss, 1.08 V, -40 C), code 3: ota and qfg_leak extracted"
+
+# THD against amplitude on transistors at the THD row's corner, for the datasheet
+thdsweep: deps layout
+	rm -rf build/thdamp
+	signoff sim scripts/thdamp.toml thdamp --corner slow_cold --at outpp=0.15,0.3,0.6,1.2,1.5,1.8 \
+	  -j $(or $(JOBS),2) --out build/thdamp
+	$(PYTHON) scripts/plot_thdamp.py build/thdamp/spec/thdamp doc/thd_amplitude.png \
+	  --title "thdamp bench at slow_cold (ss, 1.08 V, -40 C), 12 dB, 10 kHz: ota and qfg_leak extracted"
 
 # corner crossings outside CI, recorded in the design notes
 crossings: deps
