@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots crossings clean
+.PHONY: all deps build test layout rules signoff check func plots crossings logic flow clean
 
 all: check
 
@@ -24,6 +24,9 @@ build: deps
 	@command -v signoff >/dev/null || { echo "build: signoff not found"; exit 1; }
 	@command -v $(KLAYOUT) >/dev/null || { echo "build: klayout not found"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy" || { echo "build: numpy or scipy not found"; exit 1; }
+	@for tool in iverilog vvp yosys openroad; do \
+	  command -v $$tool >/dev/null || { echo "build: $$tool not found"; exit 1; }; \
+	done
 	@echo "build: reading $(CONFIG) and $(CORE)"
 	signoff validate $(CONFIG)
 	signoff validate $(CORE)
@@ -75,6 +78,14 @@ crossings: deps
 # reset edge population outside CI: stops and finishes over perturbed power-ups and mc18 samples
 robust:
 	$(PYTHON) scripts/robust.py --out build/robust -j $(or $(JOBS),2)
+
+# gain-decode logic: Icarus bench on the RTL and the kit-cell netlist
+logic:
+	bash scripts/logic.sh
+
+# gain-decode flow: stock OpenROAD flow, slack at two corners, violations
+flow:
+	NUM_CORES=$(or $(NUM_CORES),2) bash flow/run.sh
 
 clean:
 	rm -rf build

@@ -768,3 +768,44 @@ The circuit itself works there: startup settles in 24 us with a gain error of -0
 vboset (``signoff sim scripts/crossings.toml vboset --corner ss_1v32_cold``) gives vbl and vbo
 settled at release within 1.1 mV. The case stays listed in signoff/pending until the
 small-signal fixture reaches that operating point.
+
+Gain decode
+-----------
+
+rtl/gain_decode.sv holds the same function as the hand-written kit-cell netlist
+spice/gain_decode.sp, which every transistor row simulates. The logic bench (``make
+logic``) types out the SPICE netlist as Verilog of the kit's cell models at run time
+(scripts/spice2v.py) and checks the RTL and that netlist in Icarus. The flow (``make
+flow``) takes the RTL through the stock OpenROAD flow for ihp-sg13g2 and times and checks
+its final routed design. The figures below are from ``signoff sim signoff/tahr_gain.toml
+logic`` and ``signoff sim signoff/tahr_gain.toml flow`` on the commit that adds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - logic bench: checks, failures
+     - 62, 0
+   * - routed netlist on the same bench: failures
+     - 0
+   * - cells in the routed netlist (fill and taps aside)
+     - 12: 5 of logic, 7 port buffers
+   * - die, core (um)
+     - 100 x 100, 60 x 60
+   * - worst setup slack, slow Liberty (1.08 V, 125 C), 5 % derate (ns)
+     - 3.321 (g1 to en3)
+   * - worst setup slack, fast Liberty (1.32 V, -40 C), 5 % derate (ns)
+     - 3.719 (g1 to en3)
+   * - violations: router DRC, antenna nets, kit KLayout DRC without density
+     - 0, 0, 0
+   * - flow run time on 2 cores, DRC included (s)
+     - 58 to 71 over three runs
+
+The constraint is a virtual 50 MHz clock with 8 ns of input and of output delay, so the
+decode has 4 ns; each corner is timed alone, with that corner's Liberty only and the
+RC extraction of the routed design (the platform's one set of RCX rules). Yosys maps the
+RTL to its own cells (NOR-based, with port buffers), not to the cells of the SPICE netlist;
+the logic bench ties both to the RTL. The stock flow does not stop on router violations
+left after its last iteration (seen with the router cut to one iteration), so the
+violation count reads the router's report and checks it against the route step's metrics.

@@ -222,3 +222,19 @@ Mismatch sample refused for a time that did not rise
    time that does not rise strictly. Fix: mc18 writes its record on a uniform 0.2 us grid
    (linearize); 56 samples at slow_cold then all finished and passed.
 
+
+Gain decode
+-----------
+
+These came from ``make flow`` (flow/run.sh) and the stock flow's logs under build/flow.
+
+Power grid refused a 20 um core
+   The first floorplan had a 20 um core in a 60 um die. The stock ihp-sg13g2 grid starts its
+   TopMetal1 straps 13.6 um into the core and needs 40 um of strap width, so pdngen stopped
+   with PDN-0185. Fix: a 60 um core in a 100 um die, which keeps the stock grid unchanged.
+
+Density rules fail on the lone block
+   The kit's DRC with its density rules found seven global density minima on the 100 um
+   block (AFil.g, GFil.g, M1.j to M5.j; Activ at 7.6 % against 35 %). Density is judged on
+   the whole chip after its fill, not on a block of 12 cells. Fix: the flow runs the kit's
+   main and extra rules with ``--no_density``; they find nothing.

@@ -32,3 +32,44 @@ python3 tests/cases/make_cases.py
 | tran_settle_swap.dat | the same with outp and outn swapped | worst side in both orders |
 | op_offset.dat | outp 0.6123 V, outn 0.5978 V | offset +14.5 mV |
 | op_two_rows.dat | two rows | refused |
+
+## Cell netlist cases
+
+The `.sp` and cell files below are hand-written inputs of `scripts/spice2v.py`, tested by
+`tests/test_spice2v.py`. The cell library is made up (`tc_` cells): pin order in
+`cells_mini.spice`, directions in `cells_mini.v`.
+
+| file | netlist | expected |
+|---|---|---|
+| decode_good.sp | two subcircuits, a continuation line, comments | ports in order with directions, pins in kit order |
+| decode_unknown_cell.sp | a cell missing from the library | refused |
+| decode_no_model.sp | a cell with SPICE pins and no Verilog model | refused |
+| decode_pin_count.sp | an instance one node short | refused |
+| decode_two_drivers.sp | two outputs on one net | refused |
+| decode_undriven.sp | an internal net read and never driven | refused |
+| decode_resistor.sp | a resistor among the cells | refused |
+| decode_parameter.sp | a cell given a parameter | refused |
+| decode_supply_tie.sp | a signal pin on vdd | refused |
+| decode_no_ends.sp | no .ends | refused |
+
+## Flow report cases
+
+Inputs of `flow/violations.py`, tested by `tests/test_flow_violations.py`. `route_drc_one.rpt`
+is the router's own report from a run of flow/config.mk stopped after its first iteration
+(`DETAILED_ROUTE_ARGS="-droute_end_iter 0"`); the others are hand-written in the same formats.
+
+| file | content | expected |
+|---|---|---|
+| route_drc_empty.rpt | the empty report of a clean route | 0 |
+| route_drc_one.rpt | one Recheck violation on en1 | 1 |
+| route_drc_two.rpt | a short and a spacing violation | 2 |
+| route_drc_garbled.rpt | an entry followed by a line of no known form | refused |
+| route_metrics_zero.json | router count 0, antenna nets 0 | 0 |
+| route_metrics_one.json | router count 1, antenna nets 0 | agrees with route_drc_one.rpt |
+| route_metrics_two.json | router count 2; antenna nets 3, then 1 after repair | 2 and 1 |
+| route_metrics_no_antenna.json | no antenna count | refused |
+| drc_clean.lyrdb | no markers | 0 |
+| drc_three.lyrdb | M1.b twice, V1.a once | 3 |
+| drc_multiple.lyrdb | one M1.b marker of multiplicity 2 | 2 |
+| drc_truncated.lyrdb | drc_three.lyrdb cut off | refused |
+| drc_no_items.lyrdb | no items element | refused |
