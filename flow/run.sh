@@ -1,13 +1,8 @@
 #!/usr/bin/env bash
 # Gain-decode flow
-# The stock OpenROAD flow on rtl/gain_decode.sv for ihp-sg13g2, then sign-off figures from
-# its final routed design: worst setup slack at the slow and the fast corner (each timed
-# alone, 5 % derate, extracted parasitics), and the violation count (router DRC, antenna
-# check, kit KLayout DRC). Everything is written under build/flow. Exits 1, with no
-# figure, when any step fails or a report is missing.
 #
 # The kit's density rules are left out of the KLayout DRC: they hold for the whole chip
-# after its fill, not for a 100 um block. The routed netlist also runs the logic bench.
+# after its fill, not for a 100 um block.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD

@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
 # Gain-decode logic bench
-# Types out the kit-cell netlist of spice/gain_decode.sp, then runs the Icarus bench on it
-# and on rtl/gain_decode.sv. Prints "failures = N"; exits non-zero if the bench can't run.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
