@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots crossings clean
+.PHONY: all deps build test layout rules signoff check func plots crossings step sweep bode clean
 
 all: check
 
@@ -23,6 +23,7 @@ build: deps
 	@command -v ngspice >/dev/null || { echo "build: ngspice not found"; exit 1; }
 	@command -v signoff >/dev/null || { echo "build: signoff not found"; exit 1; }
 	@command -v $(KLAYOUT) >/dev/null || { echo "build: klayout not found"; exit 1; }
+	@command -v openvaf >/dev/null || { echo "build: openvaf not found"; exit 1; }
 	@$(PYTHON) -c "import numpy, scipy" || { echo "build: numpy or scipy not found"; exit 1; }
 	@echo "build: reading $(CONFIG) and $(CORE)"
 	signoff validate $(CONFIG)
@@ -75,6 +76,24 @@ crossings: deps
 # reset edge population outside CI: stops and finishes over perturbed power-ups and mc18 samples
 robust:
 	$(PYTHON) scripts/robust.py --out build/robust -j $(or $(JOBS),2)
+
+# model records at tt; each target first runs the model bench at tt for its parameters
+MODEL_RUN := build/model_tt/spec/model/tt
+
+step: deps layout
+	@echo "step: model bench at tt for the parameters"
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	$(PYTHON) scripts/model_records.py step --run $(MODEL_RUN) --png doc/model_step.png
+
+sweep: deps layout
+	@echo "sweep: model bench at tt for the parameters"
+	signoff sim $(CONFIG) model --corner tt --out build/model_tt
+	$(PYTHON) scripts/model_records.py sweep --run $(MODEL_RUN) --png doc/model_sweep.png
+
+# closed loop at each code, transistors and model, from the model bench at tt
+bode: deps layout
+	signoff sim $(CONFIG) model --corner tt --at code=0,1,2,3 -j 2 --out build/bode
+	$(PYTHON) scripts/model_records.py bode --runs build/bode/spec/model --png doc/closed_loop.png
 
 clean:
 	rm -rf build

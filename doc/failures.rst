@@ -222,3 +222,31 @@ Mismatch sample refused for a time that did not rise
    time that does not rise strictly. Fix: mc18 writes its record on a uniform 0.2 us grid
    (linearize); 56 samples at slow_cold then all finished and passed.
 
+
+Model
+-----
+
+The figures below are from ``signoff sim signoff/tahr_gain.toml model``, which simulates the
+ota and qfg_leak cells from their extracted layout, or from the model's own make targets.
+
+Bank switches left out of the first model
+   The first model held each bank section as a bare capacitor. Its closed-loop magnitude at
+   18 dB was above the transistors' by 0.17 dB at slow_cold and 0.14 dB at slow_hot at 1 MHz,
+   against 0.05 dB at tt and fast_hot. At code 3 the transmission gates put 0.86 kohm in series
+   with the bank at slow_cold and 0.30 kohm at tt, beside the 1 kohm source. A hand calculation
+   from the OTA's measured open-loop gain at slow_cold gave the same +0.15 dB with the source
+   alone and -0.03 dB with source and switches. Fix: each section of the model has a switch
+   of ron over its units, with ron read from the gate-network run. The difference is now
+   0.018 dB or less at the four corners.
+
+Two-pole fit refused a shorted zero resistor
+   With Rz shorted in a copy of the extracted OTA netlist at tt, the open-loop response has a
+   right-half-plane zero, and the fit's rms log error was 0.0501 against its first limit of
+   0.05, so the bench stopped without a figure. A circuit fault on Rz should show as a moved
+   second pole instead. Fix: a limit of 0.1. The fit then gives p2_mhz 12.8 against 21.0, and
+   Cc halved gives gbw_mhz 36.4 against 19.6.
+
+Step record beyond the swing
+   The first step record stepped the output from 0 to 1 V differential, 1.1 V and 0.1 V on
+   the two sides, beyond the model's swing limits, and it settled 3 % short. Fix: a first step
+   to -0.5 V, then the recorded step to +0.5 V.

@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Model parameter fits."""
+import math
+import re
+
+import numpy
+import scipy.interpolate
+import scipy.optimize
+
+import gain
+import ngdata
+from ngdata import DataError
+
+
+UNITS_BANK = 8
+FIT_LOW_HZ = 100.0
+FIT_HIGH_UGF = 2.0
+FIT_RMS_LIMIT = 0.1
+SWING_GAIN_SHARE = 0.1
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+BAND_HZ = (100.0, 1e6)
+
+
+def complex_at(frequency, values, at_hz, path="input"):
+    """Complex value at at_hz, interpolated on log frequency."""
+    if not frequency[0] <= at_hz <= frequency[-1]:
+        raise DataError(
+            f"{path}: {at_hz:g} Hz is outside the sweep {frequency[0]:g} .. {frequency[-1]:g} Hz"
+        )
+    x = numpy.log10(frequency)
+    real = numpy.interp(math.log10(at_hz), x, values.real)
+    imaginary = numpy.interp(math.log10(at_hz), x, values.imag)
+    return complex(real, imaginary)
+
+
+# OTA open loop
+
+def two_pole(frequency, a0, f1, f2):
+    s = 1j * frequency
+    return a0 / ((1 + s / f1) * (1 + s / f2))
+
+
+def unity_gain_hz(frequency, response, path="input"):
+    magnitude = numpy.abs(response)
+    below = numpy.flatnonzero(magnitude < 1.0)
+    if len(below) == 0 or below[0] == 0:
+        raise DataError(f"{path}: open-loop gain never crosses 1 from above in the sweep")
+    index = below[0]
+    x = numpy.log10(frequency[index - 1:index + 1])
+    y = numpy.log10(magnitude[index - 1:index + 1])
+    return 10 ** (x[0] + (0 - y[0]) * (x[1] - x[0]) / (y[1] - y[0]))
+
+
+def fit_two_pole(frequency, response, path="input"):
+    """a0, gbw (Hz), f2 (Hz) of A(f) = a0 / ((1 + jf/f1)(1 + jf/f2)), gbw = a0 f1,
+    fitted from FIT_LOW_HZ to FIT_HIGH_UGF times the unity-gain frequency."""
+    if numpy.any(response == 0):
+        raise DataError(f"{path}: zero open-loop gain in the sweep")
+    if frequency[0] > FIT_LOW_HZ:
+        raise DataError(f"{path}: sweep starts at {frequency[0]:g} Hz, above {FIT_LOW_HZ:g} Hz")
+
+    # the input pair must not be crossed
+    low = complex_at(frequency, response, FIT_LOW_HZ, path)
+    if abs(math.degrees(math.atan2(low.imag, low.real))) > 30:
+        raise DataError(
+            f"{path}: open-loop phase at {FIT_LOW_HZ:g} Hz is "
+            f"{math.degrees(math.atan2(low.imag, low.real)):+.1f} deg; expected near 0 (inverted?)"
+        )
+    ugf = unity_gain_hz(frequency, response, path)
+    inside = (frequency >= FIT_LOW_HZ) & (frequency <= FIT_HIGH_UGF * ugf)
+    if numpy.count_nonzero(inside) < 10:
+        raise DataError(f"{path}: fewer than 10 points from {FIT_LOW_HZ:g} Hz to {FIT_HIGH_UGF:g} x ugf")
+    f = frequency[inside]
+    data = response[inside]
+    phase = numpy.unwrap(numpy.angle(data))
+
+    # first guess: a0 at the low end, f1 from the product with ugf, f2 at ugf
+    a0_guess = abs(low)
+    start = numpy.log([a0_guess, ugf / a0_guess, ugf])
+
+    def residual(parameters):
+        a0, f1, f2 = numpy.exp(parameters)
+        model = two_pole(f, a0, f1, f2)
+        model_phase = -numpy.arctan(f / f1) - numpy.arctan(f / f2)
+        return numpy.concatenate([numpy.log(numpy.abs(model) / numpy.abs(data)), model_phase - phase])
+
+    solution = scipy.optimize.least_squares(residual, start, method="lm", xtol=1e-12, ftol=1e-12)
+    rms = math.sqrt(numpy.mean(solution.fun**2))
+    if not solution.success or rms > FIT_RMS_LIMIT:
+        raise DataError(f"{path}: no two-pole fit (rms log error {rms:.3g}, limit {FIT_RMS_LIMIT:g})")
+    a0, f1, f2 = numpy.exp(solution.x)
+    if f2 < f1:
+        f1, f2 = f2, f1
+    return float(a0), float(a0 * f1), float(f2), ugf, rms
+
+
+def gate_capacitance(frequency, current, voltage, at_hz, path="input"):
+    """Capacitance of a driven node from its AC current and voltage."""
+    admittance = complex_at(frequency, current / voltage, at_hz, path)
+    capacitance = admittance.imag / (2 * math.pi * at_hz)
+    if not capacitance > 0:
+        raise DataError(f"{path}: node capacitance {capacitance:.3g} F at {at_hz:g} Hz is not positive")
+    return capacitance
+
+
+def swing_limits(vid, outp, outn, path="input"):
+    """Output levels where the differential gain falls to SWING_GAIN_SHARE of its peak:
+    (highest, lowest), each the mean of the two sides."""
+    if len(vid) < 5 or numpy.any(numpy.diff(vid) <= 0):
+        raise DataError(f"{path}: the input sweep must rise strictly over at least 5 points")
+    slope = numpy.gradient(outp - outn, vid)
+    peak = int(numpy.argmax(slope))
+    if not slope[peak] > 0:
+        raise DataError(f"{path}: the output falls with the input (inverted?)")
+    limit = SWING_GAIN_SHARE * slope[peak]
+    above = numpy.flatnonzero(slope[peak:] < limit)
+    below = numpy.flatnonzero(slope[:peak] < limit)
+    if len(above) == 0 or len(below) == 0:
+        raise DataError(f"{path}: the gain stays above a tenth of its peak; extend the sweep")
+    right = peak + above[0]
+    left = below[-1]
+    high = (outp[right] + outn[left]) / 2
+    low = (outn[right] + outp[left]) / 2
+    return float(high), float(low)
+
+
+# slew
+
+def slew_rate(time, values, path="input"):
+    """Mean slope from SLEW_LOW to SLEW_HIGH of a step from the first to the last value."""
+    start = values[0]
+    step = values[-1] - start
+    if abs(step) < 0.1:
+        raise DataError(f"{path}: step of {step:.3g} V is too small to measure a slew rate")
+    share = (values - start) / step
+    times = []
+    for level in (SLEW_LOW, SLEW_HIGH):
+        index = numpy.flatnonzero(share >= level)
+        if len(index) == 0 or index[0] == 0:
+            raise DataError(f"{path}: the step never reaches {100 * level:.0f} %")
+        i = index[0]
+        times.append(time[i - 1] + (level - share[i - 1]) * (time[i] - time[i - 1]) / (share[i] - share[i - 1]))
+    if not times[1] > times[0]:
+        raise DataError(f"{path}: the 80 % point comes before the 20 % point")
+    return (SLEW_HIGH - SLEW_LOW) * abs(step) / (times[1] - times[0])
+
+
+# leak
+
+def leak_conductance(frequency, current, at_hz=1.0, path="input"):
+    """Conductance from o to g: the current out of the held gate side per volt on o."""
+    value = complex_at(frequency, current, at_hz, path)
+    conductance = -value.real
+    if not conductance > 0:
+        raise DataError(f"{path}: leak conductance {conductance:.3g} S is not positive (sign?)")
+    if abs(value.imag) > 0.1 * abs(value.real):
+        raise DataError(f"{path}: leak current is not resistive at {at_hz:g} Hz; lower the frequency")
+    return conductance
+
+
+# gate network
+
+def network_capacitances(frequency, top, into_input, into_vcm, into_feedback, code, at_hz=1e5, path="input"):
+    """(unit, parasitic) capacitances of one gate node from its self and transfer currents,
+    with 1 V on the gate node."""
+    omega = 2 * math.pi * at_hz
+    values = [complex_at(frequency, column, at_hz, path).imag / omega
+              for column in (top, into_input, into_vcm, into_feedback)]
+    total, input_part, vcm_part, unit = values
+    if not unit > 0:
+        raise DataError(f"{path}: feedback unit {unit:.3g} F is not positive")
+    units_in = 2**code
+    for name, measured, units in (("input", input_part, units_in), ("vcm", vcm_part, UNITS_BANK - units_in)):
+        if abs(measured - units * unit) > 0.02 * unit:
+            raise DataError(
+                f"{path}: {measured / unit:.3f} units on {name} at code {code}, expected {units}"
+            )
+    parasitic = total - input_part - vcm_part - unit
+    if parasitic < 0:
+        raise DataError(f"{path}: gate parasitic {parasitic:.3g} F is negative")
+    return unit, parasitic
+
+
+def switch_resistance(frequency, into_input, code, at_hz=1e6, path="input"):
+    """On-resistance of a one-unit section: the input branch is a series RC of 2**code
+    units, each section's switch sized to its units."""
+    value = complex_at(frequency, into_input, at_hz, path)
+    if value == 0:
+        raise DataError(f"{path}: no input-branch current at {at_hz:g} Hz")
+    resistance = (1 / value).real
+    if not resistance > 0:
+        raise DataError(f"{path}: input-branch resistance {resistance:.3g} ohm is not positive")
+    return resistance * 2**code
+
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([+-]?\d+\.?\d*(?:[eE][+-]?\d+)?)([fpnum]?)", text.strip().lower())
+    if not match:
+        raise DataError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIX.get(match.group(2), 1.0)
+
+
+def wire_load(text, subcircuit, net):
+    """Sum of the cparasitic values from net to vss inside one subcircuit."""
+    inside = False
+    total = 0.0
+    found = 0
+    for line in text.splitlines():
+        fields = line.split(";")[0].split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt":
+            inside = len(fields) > 1 and fields[1] == subcircuit
+        elif head == ".ends":
+            inside = False
+        elif inside and len(fields) >= 5 and fields[3] == "cparasitic" and sorted(fields[1:3]) == sorted([net, "vss"]):
+            for field in fields[4:]:
+                name, _, value = field.partition("=")
+                if name.lower() == "c":
+                    total += spice_number(value)
+                    found += 1
+    if not found:
+        raise DataError(f"no cparasitic on {net} in subcircuit {subcircuit}")
+    return total
+
+
+# comparison
+
+def magnitude_error(model_table, transistor_table, out_name="out", in_name="in", band=BAND_HZ):
+    """Largest |dB(model) - dB(transistors)| within the band, and its frequency."""
+    model = gain.transfer(model_table, out_name, in_name)
+    transistors = gain.transfer(transistor_table, out_name, in_name)
+    if model_table.points != transistor_table.points or not numpy.allclose(
+        model_table.scale, transistor_table.scale, rtol=1e-9, atol=0
+    ):
+        raise DataError(
+            f"{model_table.path} and {transistor_table.path} are not on the same frequency points"
+        )
+    frequency = model_table.scale
+    if frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise DataError(f"{model_table.path}: the sweep does not cover {band[0]:g} .. {band[1]:g} Hz")
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if numpy.any(model[inside] == 0) or numpy.any(transistors[inside] == 0):
+        raise DataError(f"{model_table.path}: zero magnitude in the band")
+    difference = 20 * numpy.log10(numpy.abs(model[inside]) / numpy.abs(transistors[inside]))
+    worst = int(numpy.argmax(numpy.abs(difference)))
+    return float(abs(difference[worst])), float(frequency[inside][worst]), float(difference[worst])
+
+
+def read_ac(path, names):
+    table = ngdata.read(path, names)
+    ngdata.require_scale(table, "frequency")
+    for name in names:
+        if not numpy.iscomplexobj(table.column(name)):
+            raise DataError(f"{path}: column {name!r} is real; expected complex from .ac")
+    return table
+
+
+def read_tran(path, names):
+    table = ngdata.read(path, names)
+    ngdata.require_scale(table, "time")
+    return table
+
+
+def read_sweep(path, names):
+    table = ngdata.read(path, names)
+    if table.scale_name == "frequency" or table.scale_name == "time":
+        raise DataError(f"{path}: scale is {table.scale_name!r}; expected a DC sweep")
+    if numpy.any(numpy.diff(table.scale) <= 0):
+        raise DataError(f"{path}: sweep does not rise strictly")
+    return table

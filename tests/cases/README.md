@@ -32,3 +32,25 @@ python3 tests/cases/make_cases.py
 | tran_settle_swap.dat | the same with outp and outn swapped | worst side in both orders |
 | op_offset.dat | outp 0.6123 V, outn 0.5978 V | offset +14.5 mV |
 | op_two_rows.dat | two rows | refused |
+
+## Model bench cases
+
+`model_cases.py` writes the cases of the model bench's fits into `model/` in the same way, and
+`tests/test_model.py` checks that they match it:
+
+```
+python3 tests/cases/model_cases.py
+```
+
+| file | signal | used for |
+|---|---|---|
+| model/ota_ac.dat | open loop of 1600, gain-bandwidth 20 MHz, second pole 25 MHz; gate of 70 fF | two-pole fit, gate capacitance |
+| model/ota_inverted.dat | the same, inverted | refused |
+| model/ota_dc.dat | 0.9 V tanh(vid / 0.4 mV) about 0.62 V | swing limits 1.047 V and 0.193 V |
+| model/slew_fall.dat, model/slew_rise.dat | 1.2 V step at 12 V/us to 90 %, then exponential | slew rate |
+| model/leak_ac.dat | 0.13 nS with 0.5 fF from o to g | leak conductance |
+| model/network_ac.dat | code 3, unit 1.003 pF, 38 fF parasitic, 2.4 kohm switch a unit | unit, parasitic, switch |
+| model/closed_transistors.dat | 18 dB, high-pass 20 Hz, two poles near 2 MHz | comparison |
+| model/closed_model.dat | the same with 0.2 dB more at 400 kHz, -1 dB under 10 Hz, +0.8 dB from 5 MHz | comparison 0.2 dB |
+| model/closed_shifted.dat | closed_model.dat on frequencies 1 % higher | refused |
+| model/op_offset.dat | outp 0.6012 V, outn 0.5991 V | offset 2.1 mV |
