@@ -768,3 +768,185 @@ The circuit itself works there: startup settles in 24 us with a gain error of -0
 vboset (``signoff sim scripts/crossings.toml vboset --corner ss_1v32_cold``) gives vbl and vbo
 settled at release within 1.1 mV. The case stays listed in signoff/pending until the
 small-signal fixture reaches that operating point.
+
+Behavioural model
+-----------------
+
+model/tahr_gain.va is a Verilog-A model of the whole amplifier with the IP's ports. You compile
+it with OpenVAF (``openvaf model/tahr_gain.va -o tahr_gain.osdi``), load it with ``pre_osdi``
+in the deck's .control section, and instantiate it through model/instance.sp, which wraps the
+device in a subcircuit named tahr_gain, so that a fixture written for the transistors takes it
+unchanged. It uses continuous-time constructs only. The gain code is read from g1 and g0 as
+smooth levels (a tanh of 20 mV about vdd/2), so a code change during a transient moves the
+bottom plates through their switches as the bank does. rst has no effect and ibias is a
+50 kohm load to vss. The model has no reset, no noise and no supply current.
+
+Per side, with the n side the mirror image, the model solves::
+
+   bank section k of u_k units (1, 1, 2, 4), enable e_k (1, g1 or g0, g1, g1 and g0):
+     i(in -> b_k)  = e_k u_k / ron (v_in - v_bk)
+     i(vcm -> b_k) = (1 - e_k) u_k / ron (v_vcm - v_bk)
+     i(b_k -> gp)  = u_k cu d(v_bk - v_gp)/dt
+   feedback:         i(gp -> outn) = cu d(v_gp - v_outn)/dt + gleak (v_gp - v_outn)
+   gate parasitic:   i(gp -> vss)  = cp d(v_gp)/dt
+   OTA, differential:
+     vd      = v_gp - v_gn + vos
+     dx/dt   = sr tanh(vd / vslew) - (2 pi gbw / a0) x,   vslew = sr / (2 pi gbw)
+     dy/dt   = 2 pi fp2 (x - y)
+     v_outp  = clamp(v_vcm + y/2),  v_outn = clamp(v_vcm - y/2), through 1 ohm
+     clamp   = a softplus limit between vss + headroom_low and vdd - headroom_high,
+               rounded over 20 mV
+
+The model bench (``signoff sim signoff/tahr_gain.toml model --corner CORNER``, command
+model/bench.py) takes every parameter from block runs of the same corner, with the ota and
+qfg_leak cells from their extracted layout and the other blocks as schematics. Each run is
+its own ngspice deck under model/, and the fits are in measure/modelfit.py.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - block run (deck)
+     - how
+   * - a0, gbw, fp2
+     - V/V, Hz, Hz
+     - OTA open loop with CMFB and bias, 4.1 pF a side (ota.sp)
+     - two-pole fit of the complex gain from 100 Hz to twice the unity-gain frequency
+   * - headroom_high, headroom_low
+     - V
+     - the same, DC sweep of the input
+     - output levels where the differential gain is a tenth of its peak
+   * - sr
+     - V/s
+     - OTA in inverting unity gain, 1.2 V differential step (slew.sp)
+     - mean slope from 20 to 80 % of the output step
+   * - gleak
+     - S
+     - one leak cell on its replica bias, gate side held (leak.sp)
+     - current out of the gate side per volt on the output side at 1 Hz
+   * - cu, ron
+     - F, ohm
+     - one side's bank and leak cell at the code, gate node driven (network.sp)
+     - feedback unit's transfer capacitance; input branch resistance times its units
+   * - cp
+     - F
+     - network.sp, ota.sp and the top netlist
+     - the gate node's capacitance other than bank and feedback unit, the OTA's gate
+       capacitance at 1 MHz, and the estimated 20 fF gate wire load
+   * - vos
+     - V
+     - transistors at the closed-loop operating point (transistors.sp)
+     - outp - outn at DC, where the loop has unity gain
+
+The bench then runs the transistors (transistors.sp, the gain and bw18 fixture through
+bench/acfix.sp) and the model (closed_loop.sp, the same drive and load through
+bench/acdrive.sp) on the same frequency points, and prints err_db, the largest magnitude
+difference from 100 Hz to 1 MHz. It honours ``--at code=N`` (default code 3). The figures below
+are from ``signoff sim signoff/tahr_gain.toml model --corner CORNER`` on commit 12ccca3, one
+corner at a time on one core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - a0_db, open-loop gain (dB)
+     - 64.48
+     - 64.11
+     - 61.76
+     - 64.36
+   * - gbw_mhz, gain-bandwidth (MHz)
+     - 19.55
+     - 21.19
+     - 14.72
+     - 18.99
+   * - p2_mhz, second pole (MHz)
+     - 20.97
+     - 36.35
+     - 19.58
+     - 14.74
+   * - slew_v_per_us, differential (V/us)
+     - 12.17
+     - 11.67
+     - 11.17
+     - 12.73
+   * - gleak_ns, leak conductance (nS)
+     - 0.130
+     - 0.179
+     - 0.088
+     - 0.129
+   * - cu_pf, unit capacitor (pF)
+     - 1.003
+     - 1.103
+     - 1.103
+     - 0.903
+   * - cp_ff, gate parasitic (fF)
+     - 129.0
+     - 132.3
+     - 129.6
+     - 128.2
+   * - ron_kohm, switch of one unit (kohm)
+     - 2.38
+     - 6.91
+     - 5.33
+     - 1.72
+   * - vout_high_v, vout_low_v, swing limits (V)
+     - 1.086, 0.115
+     - 1.010, 0.200
+     - 0.989, 0.224
+     - 1.077, 0.117
+   * - offset_mv, without mismatch (mV)
+     - -0.0002
+     - 0.0000
+     - -0.0002
+     - 0.0003
+   * - err_db, model against transistors (dB)
+     - 0.0059
+     - 0.0183
+     - 0.0052
+     - 0.0138
+   * - run time of the command (s)
+     - 5.4
+     - 5.9
+     - 5.3
+     - 5.1
+
+The largest differences lie at 1 MHz, except at slow_hot (45 kHz, where the model's gain at
+mid-band is 0.005 dB high). At tt, ``make bode`` gives 0.0055 to 0.0059 dB at codes 0 to 3.
+Above 10 MHz the transistors' response falls more slowly than the model's, which has two
+poles only.
+
+Model records
+~~~~~~~~~~~~~
+
+Three make targets record the model at tt. Each first runs the model bench at tt and takes its
+parameters from that run's model.lib.
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - picture
+     - record
+   * - ``make step``
+     - doc/model_step.png
+     - model only: a 1 V differential output step (-0.5 to +0.5 V) at each code
+   * - ``make sweep``
+     - doc/model_sweep.png
+     - model only: gain error and THD of a 10 kHz sine from 10 mVpp to 2.4 Vpp output at each
+       code, sampled at 1 MS/s over two periods
+   * - ``make bode``
+     - doc/closed_loop.png
+     - closed-loop magnitude at each code, transistors (ota and qfg_leak extracted) and model,
+       from ``signoff sim ... model --corner tt --at code=0,1,2,3``
+
+The amplitude sweep is a record too long for CI and runs on the model alone. In the model the
+gain error stays at -0.047 dB up to 1.8 Vpp and THD at the simulator's floor near -104 dBc; the
+output clips from about 1.9 Vpp, with THD of -39 dBc at 2.0 Vpp. The model has no distortion of
+the leak or the output stage below its swing limit, so use thd12 and thd1k on the transistors
+for THD at 1.2 Vpp. The pictures in the repository come from the three targets run on commit
+12ccca3.
