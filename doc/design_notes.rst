@@ -768,3 +768,62 @@ The circuit itself works there: startup settles in 24 us with a gain error of -0
 vboset (``signoff sim scripts/crossings.toml vboset --corner ss_1v32_cold``) gives vbl and vbo
 settled at release within 1.1 mV. The case stays listed in signoff/pending until the
 small-signal fixture reaches that operating point.
+
+Planted compensation fault
+--------------------------
+
+``tests/faults/miller_cap_quarter.patch`` draws both Miller capacitors 15 x 15 um instead of
+30 x 30 um, in ``spice/ota.sp`` and ``layout/ota.py`` alike, so the faulted layout still
+matches its schematic (LVS and DRC of signoff/core.toml pass on a patched copy). Halving both
+sides of the plate quarters Cc, to 0.34 pF at typical capacitance. Its [[fault]] entry fails
+the row phase_margin_cm (loopcm, at least 45 deg), which fails at every corner.
+
+The figures below are from the extracted OTA, each from ``signoff sim CONFIG BENCH --corner
+CORNER`` on a clean copy and on a patched copy. The equivalent second pole is worked out from
+otagbw's two printed figures as f_u / tan(-phase(f_u) - 90 deg), which holds while the first
+pole lies far below f_u; it is no bench figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, clean / fault
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - loopcm, phase margin (deg), the row
+     - 69.7 / 26.4
+     - 74.8 / 30.4
+     - 72.3 / 31.8
+     - 63.9 / 22.6
+   * - loop0, phase margin (deg)
+     - 86.3 / 61.5
+     - 92.4 / 75.1
+     - 88.7 / 69.6
+     - 83.8 / 57.0
+   * - loopreset, phase margin (deg)
+     - 81.9 / 59.9
+     - 90.5 / 74.3
+     - 86.3 / 68.7
+     - 77.7 / 54.9
+   * - otagbw, gbw_mhz
+     - 15.8 / 23.0
+     - 19.5 / 27.3
+     - 12.5 / 19.3
+     - 14.0 / 20.4
+   * - otagbw, pm_deg
+     - 52.4 / 15.9
+     - 60.6 / 18.5
+     - 57.1 / 18.8
+     - 45.4 / 14.0
+   * - equivalent second pole (MHz)
+     - 20.5 / 6.6
+     - 34.7 / 9.1
+     - 19.3 / 6.6
+     - 14.2 / 5.1
+
+The unity-gain frequency of the OTA alone rises by only 1.4 to 1.55 times, because it now lies
+above the second pole; |A| times f at 100 kHz, on the dominant pole's slope, rises about three
+times (18.8 to 56.2 MHz at fast_hot, from a throw-away copy of otagbw that also prints |A| at
+100 kHz, not kept in the repository). Cc halved alone (15 x 30 um) was not kept as the fault:
+loopcm gave 45.9 deg at fast_hot, 0.9 deg over its limit, and loop0 73.2 deg.
