@@ -1,0 +1,509 @@
+tahr-gain datasheet
+===================
+
+tahr-gain is a fully differential programmable-gain amplifier for the ADC input of a 1.2 V
+microcontroller on IHP SG13G2. You select 0, 6, 12 or 18 dB on two static pins. The gain is
+the ratio of cap_cmim input and feedback capacitors, so it holds within 0.3 dB at every code,
+corner and supply from 1.08 to 1.32 V. The OTA's input gates are quasi-floating: each gate
+takes its signal through the capacitors and reaches its output through a stack of
+sub-threshold PMOS leak devices. The amplifier therefore runs in continuous time with a DC gain
+of one from input offset to output and no gate charge to trim. A built-in reset sets the gate
+charge at power-up, after a supply dip and whenever you assert rst.
+
+Block diagram
+-------------
+
+The cells marked [drawn] are laid out by a KLayout script and simulated in every figure below
+from their extracted layout (capacitance only). The other blocks are schematics with
+estimated wire loads, and the capacitor bank keeps its estimated plate parasitics.
+
+::
+
+               +------------------- Cf, 1 unit ---------------------+
+               +--- qfg_leak [drawn]: leak stack || weak switch -----+
+               |                                                    |
+    inp --1k--[capbank: 1, 1, 2, 4 units, TGs to inp or vcm]--gp--+ ota [drawn]  +-- outn
+    inn --1k--[capbank: 1, 1, 2, 4 units, TGs to inn or vcm]--gn--+ + cmfb       +-- outp
+               |                                                    |
+               +--- qfg_leak [drawn]: leak stack || weak switch -----+
+               +------------------- Cf, 1 unit ---------------------+
+
+    g1 g0 ------------------> gain_decode --> bank enables en1 en2 en3 (all low in reset)
+    vdd vcm ibias rst ------> reset: supply, bias and vcm detectors, phases A and B
+    ibias ------------------> bias --> OTA, CMFB; leak_bias --> leak stacks
+
+The feedback capacitor from gp goes to outn and the one from gn to outp, so
+outp - outn = (Cin / Cf) (inp - inn), with Cin of 1, 2, 4 or 8 units and Cf of one unit
+(1 pF). Idle bank sections sit on vcm with their top plates on the gate, so the feedback
+factor (about 0.1) is the same at every code.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 22 52
+
+   * - pin
+     - direction
+     - level
+     - use
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+     - one supply for the analog blocks and the decode
+   * - inp, inn
+     - input
+     - vcm +/- 0.3 V
+     - signal, from a source of about 1 kohm per side
+   * - outp, outn
+     - output
+     - vcm +/- 0.3 V
+     - 1.2 Vpp differential at full scale, into 2 pF per side and the ADC's sampling stage
+   * - vcm
+     - input
+     - 0.6 V
+     - common-mode reference for the outputs, the idle bank sections and the reset
+   * - ibias
+     - input
+     - 10 uA into the pin
+     - reference current for every bias
+   * - g1, g0
+     - input
+     - CMOS
+     - gain code, static; see Gain settings
+   * - rst
+     - input
+     - CMOS, active high
+     - restarts the reset; assert it for at least 5 us after a gain change or an ADC
+       over-range
+
+Gain settings
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - g1 g0
+     - input capacitance (units)
+     - nominal gain
+     - enables high
+   * - 0 0
+     - 1
+     - 0 dB
+     - none
+   * - 0 1
+     - 2
+     - 6.02 dB
+     - en1
+   * - 1 0
+     - 4
+     - 12.04 dB
+     - en1, en2
+   * - 1 1
+     - 8
+     - 18.06 dB
+     - en1, en2, en3
+
+While the reset runs (phases A and B), the decode holds every enable low, whatever g1 and g0
+are, so the whole bank sits on vcm and the reset stores no signal on the gates.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - quantity
+     - range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - vcm
+     - 0.6 V
+   * - ibias
+     - 10 uA
+   * - source resistance
+     - 1 kohm per side
+   * - load
+     - 2 pF per side, plus the ADC: 1 pF sampled through 1 kohm at 1 MS/s with a 250 ns
+       track phase
+   * - input signal
+     - at most 1.2 Vpp differential at the output, from 100 Hz to 1 MHz
+
+Reset and start-up
+------------------
+
+The reset runs by itself at power-up and after a supply dip, and you can start it at any time
+with rst. It holds the gates at vcm while the supply is below its detector level (0.76 to 0.93 V on a
+1 ms ramp over the corners), the bias or vcm is absent, its delay runs or rst is high
+(phase A). It then ties each gate to its own output
+through a weak switch for about 10 us (phase B), so the OTA settles at its quasi-floating-gate
+operating point, and it releases. A full-scale sine on the inputs from the first instant does
+not disturb it. Assert rst after you change the gain code or after an over-range input,
+because either leaves a charge on the gates that the picoampere leaks would remove only over
+seconds.
+
+Performance
+-----------
+
+Every transistor figure below is from the whole sign-off run ``make check`` in a clean clone
+of commit b42c9bb (13 min 45 s on 8 cores). That run simulated the ota and qfg_leak cells
+from their extracted layout and every other block as a schematic, which is the source named
+"extracted core" in the table. The model and logic figures are from the runs named in their
+rows. Worst is the worst value over the corners that the row names: tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs passives) and
+fast_hot (ff, 1.32 V, 85 C, bcs passives).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 14 14
+
+   * - figure
+     - limit
+     - worst
+     - corner
+     - source
+     - run
+   * - gain error at 1 kHz, every code
+     - +/- 0.3 dB
+     - -0.070 dB
+     - slow_hot, code 3
+     - extracted core
+     - gain
+   * - -3 dB bandwidth at 18 dB
+     - at least 1 MHz
+     - 1.54 MHz
+     - slow_hot
+     - extracted core
+     - bw18
+   * - phase margin at 0 dB
+     - at least 55 deg
+     - 83.8 deg
+     - fast_hot
+     - extracted core
+     - loop0
+   * - common-mode phase margin
+     - at least 45 deg
+     - 63.9 deg
+     - fast_hot
+     - extracted core
+     - loopcm
+   * - THD at 12 dB, 1.2 Vpp, 10 kHz
+     - at most -60 dBc (stretch -70)
+     - -76.0 dBc
+     - slow_cold
+     - extracted core
+     - thd12
+   * - mismatch yield at 18 dB, offset within 30 mV and gain within 0.3 dB
+     - at least 97 of 100
+     - 100 of 100
+     - slow_cold
+     - extracted core
+     - mc18
+   * - high-pass corner
+     - at most 100 Hz
+     - 22.6 Hz
+     - fast_hot
+     - extracted core
+     - hp
+   * - supply power, vdd and ibias
+     - at most 400 uW
+     - 151 uW
+     - tt
+     - extracted core
+     - power
+   * - input noise, 100 Hz to 1 MHz, 18 dB (an estimate, see Noise)
+     - at most 40 uVrms (stretch)
+     - 36.8 uVrms
+     - slow_hot
+     - extracted core
+     - noise18
+   * - whole-circuit gain error, codes switched with rst
+     - at most 0.3 dB
+     - 0.052 dB
+     - tt
+     - extracted core
+     - func
+   * - gain error of a 10 kHz sine at 18 dB through the ADC
+     - +/- 0.3 dB
+     - -0.065 dB
+     - slow_hot
+     - extracted core
+     - tran18
+   * - start-up under a full-scale sine after a 10 us ramp
+     - at most 200 us
+     - 23.0 us
+     - slow_cold
+     - extracted core
+     - startup
+   * - model against transistors, 18 dB, 100 Hz to 1 MHz
+     - at most 0.5 dB
+     - 0.018 dB
+     - slow_cold
+     - model and extracted core
+     - model
+   * - gain-decode logic bench failures
+     - 0
+     - 0 of 62 checks
+     - (Icarus)
+     - RTL and kit-cell netlist
+     - logic
+   * - decode setup slack, slow and fast Liberty, 5 % derate, 50 MHz
+     - at least 0 ns
+     - 3.32 ns
+     - slow
+     - routed layout
+     - flow
+   * - decode routing, antenna and DRC violations
+     - 0
+     - 0
+     -
+     - routed layout
+     - flow
+
+The project adds rows of its own for the cases that the design review found. Each is judged
+at the four corners from the same run unless the corner column names one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 14 14
+
+   * - figure
+     - limit
+     - worst
+     - corner
+     - source
+     - run
+   * - gate DC below its output
+     - at most 50 mV
+     - 24.9 mV
+     - slow_hot
+     - extracted core
+     - qfgdc
+   * - leak current over a 0.3 to 0.9 V output swing
+     - at most 50 pA
+     - 8.34 pA
+     - fast_hot
+     - extracted core
+     - qfgdc
+   * - phase margin in reset phase B
+     - at least 45 deg
+     - 77.7 deg
+     - fast_hot
+     - extracted core
+     - loopreset
+   * - start-up with vcm 100 us late
+     - at most 200 us
+     - 1.43 us
+     - slow_cold
+     - extracted core
+     - startlate
+   * - recovery from overload after rst
+     - at most 100 us
+     - 2.88 us
+     - slow_cold
+     - extracted core
+     - overload
+   * - leak bias at reset release against 3 ms later
+     - at most 10 mV
+     - 2.49 mV
+     - fast_hot
+     - extracted core
+     - vboset
+   * - THD at 12 dB, 1.2 Vpp, 1 kHz, leak settled
+     - at most -60 dBc
+     - -64.8 dBc
+     - fast_hot
+     - extracted core
+     - thd1k
+   * - supply detector rising trip, 1 ms ramp
+     - at most 0.95 V
+     - 0.932 V
+     - slow_cold
+     - extracted core
+     - trip
+
+Noise
+-----
+
+The input-referred noise from 100 Hz to 1 MHz at 18 dB is 36.8 uVrms at slow_hot and 30.4 uVrms
+at tt (noise18, a .noise analysis around the operating point with the source resistors
+noiseless). ngspice has no periodic noise analysis, and its devices make no noise in a
+transient, so the figure is an estimate that leaves out the sampling: the charge injection of
+the reset switches, the kT/C of the ADC's sampling capacitor and the noise folded by its
+1 MS/s sampling are not in it.
+
+Typical curves
+--------------
+
+Each picture is made by the make target beside it in a clone of the repository. The pictures
+in doc/ come from those targets run on this commit's tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 54
+
+   * - picture
+     - target
+     - source
+   * - closed-loop magnitude at each code (doc/closed_loop.png)
+     - ``make bode``
+     - model bench at tt with ``--at code=0,1,2,3``: extracted core (solid) and the model with
+       the parameters of the same run (dashed)
+   * - THD against output amplitude at 12 dB (doc/thd_amplitude.png)
+     - ``make thdsweep``
+     - bench thdamp at slow_cold, 0.15 to 1.8 Vpp: extracted core
+   * - gain error and THD against amplitude at each code (doc/model_sweep.png)
+     - ``make sweep``
+     - model only, with the parameters of a model bench run at tt
+   * - step response at each code (doc/model_step.png)
+     - ``make step``
+     - model only, with the parameters of a model bench run at tt
+   * - start-up under a full-scale sine (doc/startup.png)
+     - ``make startup``
+     - bench startup at slow_cold: extracted core
+   * - layout of ota and qfg_leak (doc/layout_ota.png, doc/layout_qfg_leak.png)
+     - ``make plots``
+     - the drawn cells from layout/ota.py and layout/qfg_leak.py
+
+.. image:: closed_loop.png
+
+.. image:: thd_amplitude.png
+
+On the transistors, THD at 12 dB stays under -75 dBc up to full scale and rises to -68 dBc at
+1.5 Vpp and -45 dBc at 1.8 Vpp, where each output swings 0.45 V about vcm on a 1.08 V supply.
+Under 0.6 Vpp it rises again, because the harmonics there fall more slowly than the signal
+(13 uV at 0.15 Vpp against 24 uV at 0.6 Vpp). The cause of that floor was not investigated.
+
+.. image:: model_sweep.png
+
+The model has no leak or output-stage distortion inside its swing, so its THD below clipping
+is the simulator's floor. Use the transistor figures for THD at full scale.
+
+.. image:: model_step.png
+
+.. image:: startup.png
+
+At slow_cold the reset releases 32 us after the supply starts, and both outputs settle to
+their final waveform 23 us after the end of the 10 us ramp.
+
+.. image:: layout_ota.png
+
+.. image:: layout_qfg_leak.png
+
+Behavioural model
+-----------------
+
+model/tahr_gain.va is a Verilog-A model of the whole amplifier with the IP's pins. You compile
+it with OpenVAF (``openvaf model/tahr_gain.va -o tahr_gain.osdi``), load it with ``pre_osdi``
+in your deck's .control section, and include model/instance.sp, which puts the model in a
+subcircuit named tahr_gain, so a testbench written for the transistors takes it unchanged. It
+holds the bank per code with its switches, the feedback unit with a leak conductance across it,
+the gate parasitic, a two-pole OTA whose tanh-limited input stage sets the slew rate, an input
+offset and a soft output swing limit. It reads g1 and g0 as smooth levels. rst has no effect,
+ibias is a 50 kohm load, and the model has no reset, no noise and no supply current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - unit
+     - meaning
+     - taken from
+   * - cu
+     - F
+     - unit capacitor, bank and feedback
+     - one side's bank and leak cell at the code
+   * - cp
+     - F
+     - gate parasitic to ground
+     - the same run, the OTA's gate capacitance and the gate wire estimate
+   * - ron
+     - ohm
+     - switch of a one-unit section
+     - the bank run
+   * - gleak
+     - S
+     - leak stack across each Cf, sets the high-pass corner near gleak / (2 pi cu)
+     - one leak cell on its replica bias
+   * - a0, gbw, fp2
+     - V/V, Hz, Hz
+     - OTA open-loop gain, gain-bandwidth, second pole
+     - two-pole fit of the OTA's open loop with 4.1 pF a side
+   * - sr
+     - V/s
+     - differential slew rate
+     - OTA in unity gain, 1.2 V step
+   * - vos
+     - V
+     - input offset
+     - closed-loop operating point of the transistors
+   * - headroom_high, headroom_low
+     - V
+     - output swing limits from the rails
+     - OTA DC sweep
+
+The model bench (row model_agreement, run model) takes every parameter from block runs at the
+same corner, runs the transistors and the model in the gain bench's fixture, and prints the
+largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In its runs on the merged tree it
+gave 0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at
+fast_hot. The Design notes (Behavioural model) give every parameter at each corner.
+
+Gain decode
+-----------
+
+rtl/gain_decode.sv is the decode in SystemVerilog. The circuit simulates the hand-written
+kit-cell netlist spice/gain_decode.sp of the same function, and the logic bench (``make
+logic``) checks the RTL and that netlist against each other on every input and against the
+expected enables, with a reset test that fails on any unknown output. ``make flow`` takes the
+RTL through the stock OpenROAD flow for ihp-sg13g2 and prints its slack at the slow and fast
+corners and its violations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - use
+   * - g1, g0
+     - input
+     - gain code
+   * - rsf
+     - input
+     - from the reset, high during phases A and B
+   * - en0
+     - output
+     - run enable, the inverse of rsf
+   * - en1
+     - output
+     - section 2 (1 unit) on the input: code not 00, out of reset
+   * - en2
+     - output
+     - section 3 (2 units) on the input: g1, out of reset
+   * - en3
+     - output
+     - section 4 (4 units) on the input: code 11, out of reset
+
+Open items
+----------
+
+Every binding row above is met. The items below stand open in signoff/pending, and CI prints
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - item
+     - state
+   * - corner crossing ss, 1.32 V, -40 C
+     - The small-signal benches qfgdc and hp find no DC operating point there, because the
+       nanoampere leak bias does not converge. The circuit works at that crossing in a
+       transient: startup settles in 24 us and the leak biases settle within 1.1 mV (Design
+       notes, Corner crossings).
+   * - re-arm on a dip at fast_hot
+     - A supply dip to 58 % (0.766 V) at fast_hot stays above the detector's falling trip of
+       0.744 V, so the reset does not run again. The outputs stay within 4 mV of vcm through
+       the dip.
