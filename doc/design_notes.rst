@@ -1050,3 +1050,10 @@ above the second pole; |A| times f at 100 kHz, on the dominant pole's slope, ris
 times (18.8 to 56.2 MHz at fast_hot, from a throw-away copy of otagbw that also prints |A| at
 100 kHz, not kept in the repository). Cc halved alone (15 x 30 um) was not kept as the fault:
 loopcm gave 45.9 deg at fast_hot, 0.9 deg over its limit, and loop0 73.2 deg.
+
+The fault moves the figures of the model bench, which fits the OTA's open loop itself. From
+``signoff sim signoff/tahr_gain.toml model --corner tt`` on the merged tree and on a patched copy
+of it (``make layout`` run on each), clean / fault: gbw_mhz 19.55 / 63.64, p2_mhz 20.97 / 8.59,
+slew_v_per_us 12.17 / 27.16 and cp_ff 128.95 / 137.93, with a0_db unchanged at 64.48. The model
+follows the faulted transistors too (err_db 0.0059 / 0.0095 dB), so the fault is caught by the
+common-mode loop's row, not by the agreement row.
