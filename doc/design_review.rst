@@ -189,3 +189,72 @@ and extracted, at a new corner and at the limits.
        times the design current. Leak devices of 0.15/20 um on diodes of narrow fingers now
        hold the stack near 7 pA at every corner.
      - own row thd_1khz_leak (bench thd1k) at fast_hot, run at every corner
+
+Review of the model, the logic and the faults
+---------------------------------------------
+
+The cases below were found while the model, the gain-decode logic and the last two planted
+faults were built against the drawn core and the stock flow. Each was shown by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - A model that holds each bank section as a bare capacitor misses the transmission
+       gates' resistance beside the 1 kohm source: at 18 dB and 1 MHz it read 0.17 dB above
+       the transistors at slow_cold, a third of the agreement limit.
+     - minor
+     - Each section of the model has a switch of ron over its units, with ron read from a
+       run of the bank at the same corner. The difference is 0.018 dB or less.
+     - model_agreement (model) at the four corners
+   * - M2
+     - With the compensation resistor shorted, the open loop has a right-half-plane zero and
+       the two-pole fit's error (0.0501) exceeded its first limit of 0.05, so such a fault
+       would stop the bench instead of moving its second pole.
+     - minor
+     - Fit limit 0.1; the shorted resistor then gives p2_mhz 12.8 against 21.0 at tt.
+     - model
+   * - M3
+     - A planted circuit fault that halves the Miller capacitors left every row met: loopcm
+       gave 45.9 deg at fast_hot against 45, and loop0 73.2 deg.
+     - minor
+     - The fault draws both plates 15 x 15 um instead of 30 x 30 um, a quarter of Cc, which
+       fails phase_margin_cm at every corner by 13 to 22 deg. Like every fault on a drawn
+       cell, it patches the schematic and the layout script together.
+     - faults check, miller_cap_quarter; the model bench prints gbw_mhz 63.6 and p2_mhz
+       8.59 on it against 19.6 and 21.0 at tt
+   * - L1
+     - A section enable that misses the reset term (en1 = g1 or g0) keeps section 2 on the
+       input through the reset at codes 1 to 3, and is unknown while g1 and g0 are unknown
+       at power-up, so the reset stores the input on the gates.
+     - serious
+     - The reset gates every enable, so each is low while rsf is high whatever g1 and g0
+       are. The logic bench drives g1 and g0 undriven, x and z during the reset and counts
+       any unknown output as a failure. The planted fault logic_en1_in_reset is this slip,
+       and the bench counts 22 failures on it.
+     - logic_bench (logic); faults check, logic_en1_in_reset
+   * - L2
+     - The stock flow finishes and exits 0 with router violations left after its last
+       iteration (seen with the router cut to one iteration: one violation).
+     - serious
+     - The violation count reads the router's report and checks it against the route step's
+       metrics, and adds the antenna check and the kit's KLayout DRC of the final GDS.
+     - logic_violations (flow)
+   * - L3
+     - A port without an input or output delay is untimed, and the slack of the rest passes.
+     - serious
+     - The timing step fails when any port is untimed or any driver lacks parasitics (shown
+       with a port left out of the constraints).
+     - logic_slack_slow, logic_slack_fast (flow)
+   * - L4
+     - The kit's density rules fail on the lone 100 um block (Activ at 7.6 % against 35 %).
+     - minor
+     - Waived for the block: density is judged on the whole chip after its fill. The flow
+       runs the kit's main and extra rules without density, and says so.
+     - logic_violations (flow)

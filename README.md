@@ -7,6 +7,9 @@ gate takes its signal through cap_cmim input and feedback capacitors and reaches
 through a stack of sub-threshold PMOS leak devices, so the amplifier runs in continuous time with
 a DC gain of one and no gate charge to trim.
 
+The [datasheet](doc/datasheet.rst) is the user guide: pins, gain settings, operating conditions,
+every result with its run and source, the curves, the behavioural model and the gain decode.
+
 ```
             +------------------- Cf, 1 unit ---------------------+
             +--- [qfg_leak] leak stack || weak reset switch -------+
@@ -66,8 +69,11 @@ over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -4
 | gain error of a 10 kHz sine at 18 dB through the ADC | +/- 0.3 dB | -0.065 dB | slow_hot | met |
 | common-mode phase margin | at least 45 deg | 63.9 deg | fast_hot | met |
 | start-up under a full-scale sine after a 10 us ramp, reset counted | at most 200 us | 23.0 us | slow_cold | met |
-| model agreement at 18 dB | at most 0.5 dB | | | pending: model not built |
-| gain-decode logic bench and flow | no failure, no negative slack, no violation | | | pending: not built |
+| model against transistors at 18 dB, 100 Hz to 1 MHz | at most 0.5 dB | 0.018 dB | slow_cold | met |
+| gain-decode logic bench failures (Icarus) | 0 | 0 | | met |
+| gain-decode setup slack, slow Liberty, 5 % derate, 50 MHz | at least 0 ns | 3.32 ns | | met |
+| gain-decode setup slack, fast Liberty, 5 % derate, 50 MHz | at least 0 ns | 3.72 ns | | met |
+| gain-decode routing, antenna and DRC violations | 0 | 0 | | met |
 | gate below its output (own row) | at most 50 mV | 24.9 mV | slow_hot | met |
 | leak current over a 0.3 to 0.9 V swing (own row) | at most 50 pA | 8.34 pA | fast_hot | met |
 | phase margin in reset phase B (own row) | at least 45 deg | 77.7 deg | fast_hot | met |
@@ -87,8 +93,9 @@ small-signal benches find no operating point.
 
 ## Running it
 
-You need ngspice 45, KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`
-(ihp-sg13g2), Python 3 with pip, and `signoff`, the project's sign-off tool, on the path. The
+You need ngspice 45, KLayout with its Python module, OpenVAF, Icarus Verilog, Yosys, the
+OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT` (ihp-sg13g2),
+Python 3 with pip, and `signoff`, the project's sign-off tool, on the path. The
 Python packages (numpy, scipy, matplotlib, pytest and klayout's module) are listed once in `requirements.txt`, and
 every make target that needs them installs them first. Only a run that ends in SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
@@ -112,6 +119,13 @@ Targets outside CI, whose results the design notes record:
 | `make layout` | the KLayout scripts of the drawn cells, into build/gds/ |
 | `make plots` | a picture of each drawn cell, into doc/ |
 | `make robust` | the reset edge population: perturbed power-ups at the four corners and 100 mismatch samples at slow_cold and slow_hot, counting the runs that stop |
+| `make bode` | closed-loop magnitude at each code, transistors and model, into doc/closed_loop.png |
+| `make step` | the model's step response at each code, into doc/model_step.png |
+| `make sweep` | the model's gain error and THD from 10 mVpp to 2.4 Vpp at each code, into doc/model_sweep.png |
+| `make thdsweep` | THD against amplitude at 12 dB on the transistors at slow_cold, into doc/thd_amplitude.png |
+| `make startup` | the start-up under signal at slow_cold, into doc/startup.png |
+| `make logic` | the gain-decode logic bench in Icarus |
+| `make flow` | the gain decode through the stock OpenROAD flow, into build/flow |
 | `make crossings` | each block's shortest bench at the corner crossings (ss at 1.32 V and -40 C, ff at 1.08 V and 85 C, sf and fs, tt with wcs and bcs passives) |
 
 ## Drawn cells
@@ -136,4 +150,8 @@ Targets outside CI, whose results the design notes record:
 | tests/ | pytest cases for the measurement scripts, their generated case files, and the planted faults |
 | scripts/ | plots, the crossings and population runs and their configurations |
 | signoff/ | the sign-off configurations (`tahr_gain.toml` for the whole circuit, `core.toml` for the drawn cells), the locked limits and the pending list |
-| doc/ | design notes, the design review table, the design failures met so far and the layout pictures |
+| model/ | the Verilog-A model, its instance wrapper, and the model bench with its decks |
+| rtl/ | the gain decode in SystemVerilog |
+| tb/ | the Icarus testbench of the gain decode |
+| flow/ | the gain decode's flow script, its configuration and its constraints |
+| doc/ | the datasheet, design notes, the design review table, the design failures met so far and the pictures |
