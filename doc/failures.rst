@@ -107,6 +107,17 @@ Operating point lands in the latched-off state
    reset timer capacitors charged to stand for a released reset. The benches print no figure
    unless the reset is open and the output common mode is within 50 mV of 0.6 V.
 
+No operating point at ss, 1.32 V, -40 C
+   At this corner crossing (``make crossings``, outside CI) the small-signal fixture finds no
+   DC operating point for hp and qfgdc: gmin and source stepping fail, and the transient
+   operating point leaves the nanoampere leak bias unsettled or stops. Three attempts on the
+   hp deck of that crossing, run by hand from its run folder, are recorded here. A nodeset of
+   vbl at 0.255 V (its settled value from a 3 ms power-up there): the stepping failed and the
+   transient operating point stopped with "timestep too small". Iteration limits raised to
+   1000 with 50 gmin and 50 source steps: every node came out NaN. Both together: NaN again.
+   The case stays listed in signoff/pending. The circuit works there in a transient (startup,
+   vboset), so the fault lies in reaching the DC point, not in the design.
+
 Transient benches
 -----------------
 
