@@ -148,13 +148,14 @@ seconds.
 Performance
 -----------
 
-Every transistor figure below is from the whole sign-off run ``make check`` in a clean clone
-of commit b42c9bb (13 min 45 s on 8 cores). That run simulated the ota and qfg_leak cells
-from their extracted layout and every other block as a schematic, which is the source named
-"extracted core" in the table. The model and logic figures are from the runs named in their
-rows. Worst is the worst value over the corners that the row names: tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C, wcs passives), slow_hot (ss, 1.08 V, 85 C, wcs passives) and
-fast_hot (ff, 1.32 V, 85 C, bcs passives).
+Every figure below is from the whole CI run (``.ci/run``, which runs ``make check``) in a clean
+clone of commit d7ec763, which ended in SIGNOFF PASS. That run simulated the ota and qfg_leak
+cells from their extracted layout and every other block as a schematic, which is the source
+named "extracted core" in the table. The model row compares the model with those transistors,
+and the gain-decode rows come from Icarus and from the flow's routed layout. Worst is the worst
+value over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C, wcs
+passives), slow_hot (ss, 1.08 V, 85 C, wcs passives) and fast_hot (ff, 1.32 V, 85 C, bcs
+passives).
 
 .. list-table::
    :header-rows: 1
@@ -325,6 +326,28 @@ at the four corners from the same run unless the corner column names one.
      - extracted core
      - trip
 
+The drawn cells are judged alone in the same CI run (``signoff run signoff/core.toml``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area
+     - kit DRC
+     - LVS
+     - own row, worst
+   * - ota
+     - 5725 um2
+     - clean
+     - match
+     - open-loop unity-gain frequency with 4.1 pF a side, 12.5 MHz at slow_hot (at least
+       10.2 MHz)
+   * - qfg_leak, one a side
+     - 745 um2
+     - clean
+     - match
+     - largest stack current over a 0.3 to 0.9 V swing, 8.34 pA at fast_hot (at most 50 pA)
+
 Noise
 -----
 
@@ -338,8 +361,8 @@ the reset switches, the kT/C of the ADC's sampling capacitor and the noise folde
 Typical curves
 --------------
 
-Each picture is made by the make target beside it in a clone of the repository. The pictures
-in doc/ come from those targets run on this commit's tree.
+Each picture is made by the make target beside it. The pictures in doc/ come from those
+targets run in the clean clone of commit d7ec763 after its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -447,9 +470,8 @@ ibias is a 50 kohm load, and the model has no reset, no noise and no supply curr
 
 The model bench (row model_agreement, run model) takes every parameter from block runs at the
 same corner, runs the transistors and the model in the gain bench's fixture, and prints the
-largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In its runs on the merged tree it
-gave 0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at
-fast_hot. The Design notes (Behavioural model) give every parameter at each corner.
+largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In the CI run of commit d7ec763 it gave
+0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at fast_hot. The Design notes (Behavioural model) give every parameter at each corner.
 
 Gain decode
 -----------

@@ -990,7 +990,8 @@ gain error stays at -0.047 dB up to 1.8 Vpp and THD at the simulator's floor nea
 output clips from about 1.9 Vpp, with THD of -39 dBc at 2.0 Vpp. The model has no distortion of
 the leak or the output stage below its swing limit, so use thd12 and thd1k on the transistors
 for THD at 1.2 Vpp. The pictures in the repository come from the three targets run on commit
-12ccca3.
+12ccca3; run again in the clean clone of commit d7ec763 after its CI run, they gave the same
+files byte for byte.
 
 Planted compensation fault
 --------------------------
@@ -1046,8 +1047,8 @@ pole lies far below f_u; it is no bench figure.
      - 14.2 / 5.1
 
 The unity-gain frequency of the OTA alone rises by only 1.4 to 1.55 times, because it now lies
-above the second pole; |A| times f at 100 kHz, on the dominant pole's slope, rises about three
-times (18.8 to 56.2 MHz at fast_hot, from a throw-away copy of otagbw that also prints |A| at
+above the second pole; the magnitude times f at 100 kHz, on the dominant pole's slope, rises about three
+times (18.8 to 56.2 MHz at fast_hot, from a throw-away copy of otagbw that also prints the magnitude at
 100 kHz, not kept in the repository). Cc halved alone (15 x 30 um) was not kept as the fault:
 loopcm gave 45.9 deg at fast_hot, 0.9 deg over its limit, and loop0 73.2 deg.
 

@@ -48,10 +48,13 @@ bias and vcm.
 
 ## Results
 
-Every figure below is from the whole sign-off run `make check` in a clean clone of commit
-b42c9bb (the CI run of 2026-12-25, 13 min 45 s on 8 cores). The ota and qfg_leak cells are
-simulated from their extracted layout (capacitance only); the other blocks are schematics with
-estimated wire loads, so signoff labels each row "on the schematic". Worst is the worst value
+Every figure below is from the whole CI run, `.ci/run` with an empty HOME in a clean clone of
+commit d7ec763 (2026-12-25). It took 14 min 41 s on 8 cores and ended in SIGNOFF PASS for both
+configurations. The ota and qfg_leak cells are simulated from their extracted layout
+(capacitance only); the other blocks are schematics with estimated wire loads, so signoff
+labels each transistor row "on the schematic". The model row compares the Verilog-A model with
+those transistors, and the gain-decode rows come from Icarus and from the routed layout of the
+stock OpenROAD flow. Worst is the worst value
 over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot
 (ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
 
@@ -86,10 +89,13 @@ over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -4
 The drawn cells alone, from `signoff run signoff/core.toml` in the same run: zero DRC errors and
 an LVS match for both, the OTA's open-loop unity-gain frequency with 4.1 pF a side at least
 12.5 MHz (slow_hot, limit 10.2 MHz), and one leak cell's largest current 8.34 pA (fast_hot,
-limit 50 pA). Both planted faults (the shared leak bias, patched into the schematic and the
-layout script, and the gate-side leak well tied to the output) are caught. `signoff/pending`
-lists what is still open, among them the corner crossing at ss, 1.32 V, -40 C, where the
-small-signal benches find no operating point.
+limit 50 pA). All four planted faults are caught: the shared leak bias (schematic and layout
+script, fails qfg_leak_current), the Miller capacitors drawn at a quarter (schematic and layout
+script, fails phase_margin_cm and moves the model bench's gbw_mhz and p2_mhz), the gate-side
+leak well tied to the output (layout, fails LVS) and section 2 left on during the reset (RTL,
+fails logic_bench). `signoff/pending` lists the two cases still open outside the rows: the
+corner crossing at ss, 1.32 V, -40 C, where the small-signal benches find no operating point,
+and a supply dip at fast_hot that stays above the detector's falling trip.
 
 ## Running it
 
