@@ -136,14 +136,13 @@ Reset and start-up
 ------------------
 
 The reset runs by itself at power-up and after a supply dip, and you can start it at any time
-with rst. It holds the gates at vcm while the supply is below its detector level (0.76 to 0.93 V on a
-1 ms ramp over the corners), the bias or vcm is absent, its delay runs or rst is high
-(phase A). It then ties each gate to its own output
+with rst. It holds the gates at vcm while the supply is below its detector level (0.76 to 0.93
+V on a 1 ms ramp over the corners, trip in the CI run of commit d7ec763), the bias or vcm is
+absent, its delay runs or rst is high (phase A). It then ties each gate to its own output
 through a weak switch for about 10 us (phase B), so the OTA settles at its quasi-floating-gate
 operating point, and it releases. A full-scale sine on the inputs from the first instant does
-not disturb it. Assert rst after you change the gain code or after an over-range input,
-because either leaves a charge on the gates that the picoampere leaks would remove only over
-seconds.
+not disturb it. Assert rst after you change the gain code or after an over-range input, because
+either leaves a charge on the gates that the picoampere leaks would remove only over seconds.
 
 Performance
 -----------
@@ -351,8 +350,9 @@ The drawn cells are judged alone in the same CI run (``signoff run signoff/core.
 Noise
 -----
 
-The input-referred noise from 100 Hz to 1 MHz at 18 dB is 36.8 uVrms at slow_hot and 30.4 uVrms
-at tt (noise18, a .noise analysis around the operating point with the source resistors
+The input-referred noise from 100 Hz to 1 MHz at 18 dB is 30.6 uVrms at tt, 26.6 uVrms at
+slow_cold, 36.8 uVrms at slow_hot and 35.0 uVrms at fast_hot (noise18 in the CI run of commit
+d7ec763, extracted core: a .noise analysis around the operating point with the source resistors
 noiseless). ngspice has no periodic noise analysis, and its devices make no noise in a
 transient, so the figure is an estimate that leaves out the sampling: the charge injection of
 the reset switches, the kT/C of the ADC's sampling capacitor and the noise folded by its
@@ -395,10 +395,12 @@ targets run in the clean clone of commit d7ec763 after its CI run.
 
 .. image:: thd_amplitude.png
 
-On the transistors, THD at 12 dB stays under -75 dBc up to full scale and rises to -68 dBc at
-1.5 Vpp and -45 dBc at 1.8 Vpp, where each output swings 0.45 V about vcm on a 1.08 V supply.
-Under 0.6 Vpp it rises again, because the harmonics there fall more slowly than the signal
-(13 uV at 0.15 Vpp against 24 uV at 0.6 Vpp). The cause of that floor was not investigated.
+On the transistors (thdamp at slow_cold from ``make thdsweep`` in the clean clone of commit
+d7ec763, extracted core), THD at 12 dB stays under -75 dBc up to full scale and rises to -68
+dBc at 1.5 Vpp and -45 dBc at 1.8 Vpp, where each output swings 0.45 V about vcm on a 1.08 V
+supply. Under 0.6 Vpp it rises again, because the harmonics there fall more slowly than the
+signal (13 uV at 0.15 Vpp against 24 uV at 0.6 Vpp). The cause of that floor was not
+investigated.
 
 .. image:: model_sweep.png
 
@@ -409,8 +411,9 @@ is the simulator's floor. Use the transistor figures for THD at full scale.
 
 .. image:: startup.png
 
-At slow_cold the reset releases 32 us after the supply starts, and both outputs settle to
-their final waveform 23 us after the end of the 10 us ramp.
+In the startup run at slow_cold (extracted core, CI run of commit d7ec763) the reset releases
+32 us after the supply starts, and both outputs settle to their final waveform 23 us after the
+end of the 10 us ramp.
 
 .. image:: layout_ota.png
 
@@ -470,8 +473,9 @@ ibias is a 50 kohm load, and the model has no reset, no noise and no supply curr
 
 The model bench (row model_agreement, run model) takes every parameter from block runs at the
 same corner, runs the transistors and the model in the gain bench's fixture, and prints the
-largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In the CI run of commit d7ec763 it gave
-0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at fast_hot. The Design notes (Behavioural model) give every parameter at each corner.
+largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In the CI run of commit d7ec763 it
+gave 0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at fast_hot.
+The Design notes (Behavioural model) give every parameter at each corner.
 
 Gain decode
 -----------

@@ -1003,7 +1003,7 @@ sides of the plate quarters Cc, to 0.34 pF at typical capacitance. Its [[fault]]
 the row phase_margin_cm (loopcm, at least 45 deg), which fails at every corner.
 
 The figures below are from the extracted OTA, each from ``signoff sim CONFIG BENCH --corner
-CORNER`` on a clean copy and on a patched copy. The equivalent second pole is worked out from
+CORNER`` on a clean copy of commit 960b567 and on a patched copy of it. The equivalent second pole is worked out from
 otagbw's two printed figures as f_u / tan(-phase(f_u) - 90 deg), which holds while the first
 pole lies far below f_u; it is no bench figure.
 

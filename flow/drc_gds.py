@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Final GDS ready for the kit's DRC.
-
-The kit's deck reads metal on its drawing datatype only. Pin shapes (datatype 2) are
-merged onto drawing metal (datatype 0) of the same layer, so a pin that the flow wrote
-on its pin datatype alone still meets the rules. Prints how many pin shapes had no
-drawing metal under them; exits 1 if the GDS can't be read or holds no pins.
-"""
+"""Final GDS ready for the kit's DRC."""
 import argparse
 import pathlib
 import sys
@@ -14,6 +8,8 @@ import klayout.db as db
 
 METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67,
           "TopMetal1": 126, "TopMetal2": 134}
+# The kit's deck reads metal on its drawing datatype only, so pin shapes are merged onto
+# drawing metal; a pin written on its pin datatype alone then still meets the rules.
 PIN, DRAWING = 2, 0
 
 

@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Violation count of the flow's final layout.
-
-Adds the detailed router's remaining DRC violations (its report, checked against its
-metrics), the nets that the final antenna check flags (metrics) and the markers of the
-kit's KLayout DRC on the final GDS (report database). Prints "violations = N".
-"""
+"""Violation count of the flow's final layout."""
 import argparse
 import json
 import sys

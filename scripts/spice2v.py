@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Structural Verilog from a standard-cell SPICE subcircuit.
-
-Reads one hand-written subcircuit of kit cells and writes the same netlist as a Verilog
-module of the kit's cell models, so that Icarus simulates what ngspice simulates. Pin
-order comes from the kit's SPICE library, pin direction from its Verilog models. Supply
-pins are dropped, since the cell models have none.
-"""
+"""Structural Verilog from a standard-cell SPICE subcircuit."""
 import argparse
 import pathlib
 import re

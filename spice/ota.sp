@@ -20,7 +20,7 @@ XM7 outp nb vss vss sg13_lv_nmos w=24u l=4u ng=4       ; 40 uA sink, L 4u for ga
 XM8 outn nb vss vss sg13_lv_nmos w=24u l=4u ng=4       ; matched to XM7
 * Miller compensation
 XRZ1 x1 z1 vss rppd w=1u l=15u                         ; ~4 kohm, zero near p2
-XCC1 z1 outp cap_cmim w=30u l=30u                      ; 1.35 pF, bw18 1.3 MHz at slow_hot with margin
+XCC1 z1 outp cap_cmim w=30u l=30u                      ; 1.35 pF, bw18 1.54 MHz at slow_hot
 XRZ2 x2 z2 vss rppd w=1u l=15u                         ; matched to XRZ1
 XCC2 z2 outn cap_cmim w=30u l=30u                      ; matched to XCC1
 .ends ota

@@ -1,7 +1,5 @@
 // Gain-decode bench
-// Checks the RTL and the kit-cell netlist of spice/gain_decode.sp: the reset with
-// unknown or floating gain pins, every code in and out of reset, and RTL against cells
-// on every input. All comparisons are !==, so an X or Z output counts as a failure.
+// Every comparison is !==, so an X or Z output counts as a failure.
 // DESIGN_LABEL names the gain_decode under test when it is not the RTL.
 `timescale 1ns/10ps
 `ifndef DESIGN_LABEL
