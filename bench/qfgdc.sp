@@ -5,7 +5,7 @@
 * spare leak stack on the top's own replica bias, gate side at vcm
 vlg lg 0 {0.6 + 0}
 vlo lo 0 {0.6 + 0}
-xleak lg lo x1.xc.vbl x1.xc.nbl 0 vdd vdd 0 qfg_leak
+xleak lg lo x1.xc.vbl vcm x1.xc.nbl 0 vdd vdd 0 qfg_leak
 
 .control
 save v(outp) v(outn) v(x1.xc.rsv) v(x1.xc.rsf) lgp#branch lgn#branch vlg#branch

@@ -11,7 +11,7 @@ xlb vcm vbl nbl nb vdd 0 leak_bias
 vg g 0 dc {0.6 + 0}
 vo o 0 dc {0.6 + 0} ac 1
 vrsf rsf 0 {0 + 0}
-xleak g o vbl nbl rsf vdd vdd 0 qfg_leak
+xleak g o vbl vcm nbl rsf vdd vdd 0 qfg_leak
 
 .control
 save vg#branch

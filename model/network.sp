@@ -23,7 +23,7 @@ vbcm bcm 0 {0.6 + 0}
 vfb fb 0 {0.6 + 0}
 vtop top 0 dc {0.6 + 0} ac 1
 xbank in bcm top fb en0 en1 en2 en3 rsv rsvb vdd 0 capbank
-xleak top fb vbl nbl rsf rsfb vdd 0 qfg_leak
+xleak top fb vbl vcm nbl rsf rsfb vdd 0 qfg_leak
 
 .control
 save vtop#branch vin#branch vbcm#branch vfb#branch

@@ -1,12 +1,13 @@
 * tahr-gain QFG leak stack
-.subckt qfg_leak g o vbl nbl rsf rsfb vdd vss
+.subckt qfg_leak g o vbl vcm nbl rsf rsfb vdd vss
 
-* gate-side pair, own well on g
-* Two in series against a bias diode of 16 fingers of 0.15/2 um set the stack current near
+* gate-side pair, well on vcm
+* The well sits on vcm, not on g, so that its junction to the substrate loads the reference
+* and not the gate, and the drain junctions on g see almost no bias. Two in series against a bias diode of 16 fingers of 0.15/2 um set the stack current near
 * 7 pA at every corner. The fingers are as narrow as these devices, so that the narrow-width
 * effect cancels.
-XL1 g vbl s1 g sg13_lv_pmos w=0.15u l=20u         ; WL 3 um2 for matching
-XL2 s1 vbl s2 g sg13_lv_pmos w=0.15u l=20u        ; as XL1
+XL1 g vbl s1 vcm sg13_lv_pmos w=0.15u l=20u         ; WL 3 um2 for matching
+XL2 s1 vbl s2 vcm sg13_lv_pmos w=0.15u l=20u        ; as XL1
 
 * output-side pair, well on o
 * The gate-side pair limits the current when o swings below g, this pair when o swings

@@ -18,8 +18,8 @@ XBP inp vcm gp outn en0 en1 en2 en3 rsv rsvb vdd vss capbank
 XBN inn vcm gn outp en0 en1 en2 en3 rsv rsvb vdd vss capbank
 
 * leak stacks and feedback reset switches
-XLP gp outn vbl nbl rsf rsfb vdd vss qfg_leak
-XLN gn outp vbl nbl rsf rsfb vdd vss qfg_leak
+XLP gp outn vbl vcm nbl rsf rsfb vdd vss qfg_leak
+XLN gn outp vbl vcm nbl rsf rsfb vdd vss qfg_leak
 
 * amplifier
 XOTA gp gn otap otan cmc nb vdd vss ota
