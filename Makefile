@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots startup thdsweep step sweep bode crossings robust logic flow clean
+.PHONY: all deps build test layout rules signoff check func plots startup thdsweep step sweep bode thdfreq steady wells crossings robust logic flow clean
 
 all: check
 
@@ -41,11 +41,20 @@ build/gds/%.gds: layout/%.py
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
 
 # own measure of LU.b and the wide-line space, beside the kit's DRC
+# and the leak cell's well junctions in the netlist against its GDS
 rules: layout
 	@for cell in $(CELLS_DRAWN); do \
 	  echo "rules: $$cell"; \
 	  $(PYTHON) measure/layout_rules.py build/gds/$$cell.gds --cell $$cell || exit 1; \
 	done
+	@echo "rules: qfg_leak wells against spice/qfg_leak_wells.sp"
+	@$(PYTHON) measure/wells.py build/gds/qfg_leak.gds --spice build/qfg_leak_wells.sp >/dev/null
+	@diff spice/qfg_leak_wells.sp build/qfg_leak_wells.sp \
+	  || { echo "rules: spice/qfg_leak_wells.sp differs from the drawn cell; run make wells"; exit 1; }
+
+# the leak cell's well junctions, generated from its GDS, for the gate-node budget benches
+wells: layout
+	$(PYTHON) measure/wells.py build/gds/qfg_leak.gds --spice spice/qfg_leak_wells.sp
 
 # measurement script tests
 test: deps
@@ -61,7 +70,7 @@ signoff: layout
 check: build test rules signoff
 
 # main job: whole-circuit transient at typical through all four codes
-func: deps
+func: deps layout
 	signoff sim $(CONFIG) func --corner tt --out build/func
 	$(PYTHON) scripts/plot_func.py build/func/spec/func/tt/func.dat build/func_tt.png
 
@@ -87,11 +96,11 @@ thdsweep: deps layout
 	  --title "thdamp bench at slow_cold (ss, 1.08 V, -40 C), 12 dB, 10 kHz: ota and qfg_leak extracted"
 
 # corner crossings outside CI, recorded in the design notes
-crossings: deps
+crossings: deps layout
 	$(PYTHON) scripts/crossings.py
 
 # reset edge population outside CI: stops and finishes over perturbed power-ups and mc18 samples
-robust:
+robust: deps layout
 	$(PYTHON) scripts/robust.py --out build/robust -j $(or $(JOBS),2)
 
 # gain-decode logic: Icarus bench on the RTL and the kit-cell netlist
@@ -119,6 +128,33 @@ sweep: deps layout
 bode: deps layout
 	signoff sim $(CONFIG) model --corner tt --at code=0,1,2,3 -j 2 --out build/bode
 	$(PYTHON) scripts/model_records.py bode --runs build/bode/spec/model --png doc/closed_loop.png
+
+# THD against frequency and amplitude from the model, the transistors of the same run beside
+THDFREQ_RUN ?= build/thdfreq
+thdfreq: deps layout
+	signoff sim $(CONFIG) model thd12 --corner tt -j 2 --out $(THDFREQ_RUN)
+	$(PYTHON) scripts/plot_thdfreq.py --run $(THDFREQ_RUN)/spec/model/tt --thd12 $(THDFREQ_RUN)/spec/thd12/tt \
+	  --out $(THDFREQ_RUN)/model --png doc/thd_frequency.png --name "make thdfreq" --corner tt
+
+# the gate node to steady state, outside CI: one long transient beside the quasi-static figures
+# of the same mismatch sample, and the transient THD at 100 Hz at fast_hot
+steady: deps layout
+	rm -rf build/steady
+	@echo "steady: slow_cold, mismatch samples 1 and 2 (signoff sim takes none or two or more), 1.2 Vpp at 1 kHz and 18 dB, 0.4 s"
+	signoff sim scripts/steady.toml steady --corner slow_cold --samples 2 --at freq=1k --at code=3 -j 2 --out build/steady/mc
+	@for record in build/steady/mc/spec/steady/*/steady.dat; do \
+	  echo "steady: THD of the last 20 periods in $$record"; \
+	  $(PYTHON) measure/thd.py --tran $$record --freq 1000 --fs 500e3 --first 0.38 --count 10000 || exit 1; \
+	done
+	@echo "steady: quasi-static figures of the same samples"
+	signoff sim $(CONFIG) qsmc --corner slow_cold --samples 2 -j 2 --out build/steady/qs
+	@echo "steady: fast_hot, 100 Hz at 12 dB, 0.6 and 1.2 Vpp, 0.4 s"
+	signoff sim scripts/steady.toml steady --corner fast_hot --at freq=100 --at code=2 --at outpp=0.6,1.2 \
+	  -j 2 --out build/steady/thd
+	@for record in build/steady/thd/spec/steady/*/steady.dat; do \
+	  echo "steady: THD of the last 20 periods in $$record"; \
+	  $(PYTHON) measure/thd.py --tran $$record --freq 100 --fs 50e3 --first 0.2 --count 10000 || exit 1; \
+	done
 
 clean:
 	rm -rf build

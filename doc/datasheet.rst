@@ -6,8 +6,10 @@ microcontroller on IHP SG13G2. You select 0, 6, 12 or 18 dB on two static pins. 
 the ratio of cap_cmim input and feedback capacitors, so it holds within 0.3 dB at every code,
 corner and supply from 1.08 to 1.32 V. The OTA's input gates are quasi-floating: each gate
 takes its signal through the capacitors and reaches its output through a stack of
-sub-threshold PMOS leak devices. The amplifier therefore runs in continuous time with a DC gain
-of one from input offset to output and no gate charge to trim. A built-in reset sets the gate
+sub-threshold PMOS leak devices. The amplifier therefore runs in continuous time with no gate
+charge to trim. Without a sustained signal the DC gain from input offset to output is one.
+Under a sustained signal the leak stacks' saturation currents set the output's DC, and the
+output offset grows: see Offset and distortion under a sustained signal. A built-in reset sets the gate
 charge at power-up, after a supply dip and whenever you assert rst.
 
 Block diagram
@@ -142,7 +144,10 @@ absent, its delay runs or rst is high (phase A). It then ties each gate to its o
 through a weak switch for about 10 us (phase B), so the OTA settles at its quasi-floating-gate
 operating point, and it releases. A full-scale sine on the inputs from the first instant does
 not disturb it. Assert rst after you change the gain code or after an over-range input, because
-either leaves a charge on the gates that the picoampere leaks would remove only over seconds.
+either leaves a charge on the gates that the picoampere leaks remove only slowly: after 0.3 V a
+side at 18 dB for 50 us, the outputs sit 117 to 193 mV apart, and the leak restores them at
+about 15 mV/ms, over 15 to 25 ms (an analysis of the design review, not a run of this
+repository).
 
 Performance
 -----------
@@ -325,6 +330,51 @@ at the four corners from the same run unless the corner column names one.
      - extracted core
      - trip
 
+Own rows on the gate node under a sustained signal, from ``signoff sim`` runs of the benches
+named on the commit that adds them (extracted core, quasi-static over the leak stacks' DC
+I-V; see Offset and distortion under a sustained signal):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 14 14
+
+   * - figure
+     - limit
+     - worst
+     - corner
+     - source
+     - run
+   * - gate below or above its output where the gate currents balance
+     - at most 50 mV
+     - 25.4 mV
+     - tt
+     - extracted core
+     - qfgdc
+   * - gate DC shift under a 1.2 Vpp, 1 kHz sine at 18 dB
+     - at most 50 mV
+     - 5.92 mV
+     - slow_cold
+     - extracted core, quasi-static
+     - qstatic
+   * - output offset under that sine, 100 samples, within 30 mV
+     - at least 97 of 100
+     - POP_FIGURE (unmet)
+     - slow_cold
+     - extracted core, quasi-static
+     - qsmc
+   * - THD at 1 kHz, worst of 0.3 to 1.2 Vpp, leak settled
+     - at most -60 dBc
+     - -62.7 dBc
+     - fast_hot
+     - extracted core, quasi-static
+     - qstatic
+   * - THD at 100 Hz, worst of 0.3 to 1.2 Vpp, leak settled (stretch)
+     - at most -60 dBc
+     - -42.7 dBc
+     - fast_hot
+     - extracted core, quasi-static
+     - qstatic
+
 The drawn cells are judged alone in the same CI run (``signoff run signoff/core.toml``).
 
 .. list-table::
@@ -346,6 +396,54 @@ The drawn cells are judged alone in the same CI run (``signoff run signoff/core.
      - clean
      - match
      - largest stack current over a 0.3 to 0.9 V swing, 8.34 pA at fast_hot (at most 50 pA)
+
+Offset and distortion under a sustained signal
+----------------------------------------------
+
+Each QFG gate reaches its output through a leak stack whose current saturates near 7 pA once
+the output swings more than a few UT from the gate. Under a sustained signal the stack's
+period-average current must equal the gate's own current, so the leak sets the gates' DC, the
+output's DC and the distortion below 1 kHz. The settling time constant is about
+pi A Cf / (2 I_sat), 60 to 70 ms at full scale. The figures below are from the qstatic bench
+(quasi-static, extracted core) on the commit that adds this section, at 18 dB; the leak's
+THD is the same at every code, because Cf is one unit at every code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gate DC shift, 1.2 Vpp at 1 kHz (mV)
+     - +3.3
+     - -5.9
+     - -5.0
+     - +3.2
+   * - THD at 1 kHz, 1.2 Vpp (dBc)
+     - -69.5
+     - -67.3
+     - -67.4
+     - -64.6
+   * - THD at 1 kHz, worst of 0.3 to 1.2 Vpp (dBc)
+     - -66.5
+     - -62.4
+     - -65.3
+     - -62.7
+   * - THD at 100 Hz, worst of 0.3 to 1.2 Vpp (dBc)
+     - -46.5
+     - -42.4
+     - -45.3
+     - -42.7
+
+THD from the leak rises as 1/f below 1 kHz: at 100 Hz it is about 20 dB worse than at 1 kHz.
+If your signal band reaches below a few hundred hertz at full scale, the leak, not the OTA,
+sets the distortion there.
+
+The output offset under a sustained full-scale signal is the input offset times 7 to 10 (the
+analysis in the Design notes), plus the mismatch of the two stacks' saturation currents.
+POP_TEXT
 
 Noise
 -----
@@ -426,9 +524,10 @@ model/tahr_gain.va is a Verilog-A model of the whole amplifier with the IP's pin
 it with OpenVAF (``openvaf model/tahr_gain.va -o tahr_gain.osdi``), load it with ``pre_osdi``
 in your deck's .control section, and include model/instance.sp, which puts the model in a
 subcircuit named tahr_gain, so a testbench written for the transistors takes it unchanged. It
-holds the bank per code with its switches, the feedback unit with a leak conductance across it,
-the gate parasitic, a two-pole OTA whose tanh-limited input stage sets the slew rate, an input
-offset and a soft output swing limit. It reads g1 and g0 as smooth levels. rst has no effect,
+holds the bank per code with its switches, the feedback unit with the leak stack's saturating
+I-V across it, the gate parasitic and the gate's own DC current, a two-pole OTA whose
+tanh-limited input stage sets the slew rate and whose state is bounded past the widest output,
+an input offset, the output common mode and a soft output swing limit. It reads g1 and g0 as smooth levels. rst has no effect,
 ibias is a 50 kohm load, and the model has no reset, no noise and no supply current.
 
 .. list-table::
@@ -450,10 +549,21 @@ ibias is a 50 kohm load, and the model has no reset, no noise and no supply curr
      - ohm
      - switch of a one-unit section
      - the bank run
-   * - gleak
-     - S
-     - leak stack across each Cf, sets the high-pass corner near gleak / (2 pi cu)
-     - one leak cell on its replica bias
+   * - isat_gate, vslope_gate
+     - A, V
+     - gate-side saturation current with the gate at vcm, and the gate rise per e-fold of it
+     - leak cells on their replica bias, gate at vcm and 50 mV either side (model/leak.sp)
+   * - isat_out, vtrans
+     - A, V
+     - output-side saturation current, and the stack's transition voltage; with isat_gate
+       they set the high-pass corner
+     - the same run
+   * - ig, gig, gdm
+     - A, S, S
+     - gate's own DC current at vcm, its rise with both gates and with one gate against the
+       other
+     - the gates held at vcm and 50 mV below it, vos apart (model/gate.sp), and the OTA's own
+       input run
    * - a0, gbw, fp2
      - V/V, Hz, Hz
      - OTA open-loop gain, gain-bandwidth, second pole
@@ -465,7 +575,11 @@ ibias is a 50 kohm load, and the model has no reset, no noise and no supply curr
    * - vos
      - V
      - input offset
-     - closed-loop operating point of the transistors
+     - closed-loop operating point of the transistors in reset phase B
+   * - vocm, acm
+     - V, V/V
+     - output common mode with the gates at vcm, and its rise with the gates' common mode
+     - the gate run
    * - headroom_high, headroom_low
      - V
      - output swing limits from the rails
@@ -476,6 +590,14 @@ same corner, runs the transistors and the model in the gain bench's fixture, and
 largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In the CI run of commit d7ec763 it
 gave 0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at fast_hot.
 The Design notes (Behavioural model) give every parameter at each corner.
+
+The same bench runs the transistors (bench/qstatic.sp) and the model (model/qstatic.sp) in the
+quasi-static fixture and compares them under a sustained sine from 0.3 to 1.2 Vpp: THD at
+100 Hz and 1 kHz within 1 dB (row model_thd_leak), the gates' DC shift within 1 mV
+(model_gate_shift), and the output offset within 0.1 mV, as built and with 1 mV planted at the
+OTA input of both (model_offset_signal). Row model_overload compares the recovery after a
+50 us overload within 1 us. ngspice only warns about a parameter that a model card does not
+have; the bench fails on that warning, so a misspelt parameter stops it.
 
 Gain decode
 -----------
@@ -515,8 +637,10 @@ corners and its violations.
 Open items
 ----------
 
-Every binding row above is met. The items below stand open in signoff/pending, and CI prints
-them.
+Every binding row of the specification above is met; one own row is not. The items below
+stand open in signoff/pending, and CI prints them. A supply dip that stays above the
+detector's falling trip (0.766 V against 0.744 V at fast_hot) does not rerun the reset; that
+is the detector's designed behaviour (Design notes, Reset edge population).
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +653,8 @@ them.
        nanoampere leak bias does not converge. The circuit works at that crossing in a
        transient: startup settles in 24 us and the leak biases settle within 1.1 mV (Design
        notes, Corner crossings).
-   * - re-arm on a dip at fast_hot
-     - A supply dip to 58 % (0.766 V) at fast_hot stays above the detector's falling trip of
-       0.744 V, so the reset does not run again. The outputs stay within 4 mV of vcm through
-       the dip.
+   * - output offset under a sustained signal
+     - Under a full-scale 1 kHz sine at 18 dB, POP_SHORT at slow_cold once the leak has
+       settled, against at least 97 of 100. The stacks' saturation currents mismatch by 20 %
+       (sigma); larger leak devices meet the row but leave the leak biases unsettled at the
+       reset's release (Design notes, QFG gate node under a sustained signal).

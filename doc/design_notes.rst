@@ -8,12 +8,14 @@ signoff/tahr_gain.toml BENCH --corner CORNER`` on the commit that adds it.
 QFG gate operating point
 ------------------------
 
-The qfgdc bench holds each gate at 0.6 V at DC only and reads the current that the hold must
-supply, which is the net DC current of the gate node: input-pair gate tunnelling, less the
-junction leakage of the switches and of the gate-side leak well. A spare leak stack on the
-amplifier's own bias gives the leak's I-V with its gate side at 0.6 V and its output side
-swept from 0.3 to 0.9 V. The figures below are from the schematic, run with
-``signoff sim signoff/tahr_gain.toml qfgdc --corner CORNER``.
+The qfgdc bench holds each gate at DC only and finds the hold level at which the holds carry
+no current, which is where the gates settle, with every junction on the gate in the netlist and
+gmin at 1e-15. It reports how far each gate sits from its output there (row qfg_gate_drop). It
+also prints the earlier linear estimate, the hold current at 0.6 V times the stack's resistance,
+which reads low once the drop passes a few UT. A spare leak stack on the amplifier's own bias
+gives the leak's I-V with its gate side at 0.6 V and its output side swept from 0.3 to 0.9 V.
+The figures below are from ``signoff sim signoff/tahr_gain.toml qfgdc --corner CORNER`` on the
+commit that adds the gate-node section below, ota and qfg_leak extracted.
 
 .. list-table::
    :header-rows: 1
@@ -23,35 +25,43 @@ swept from 0.3 to 0.9 V. The figures below are from the schematic, run with
      - slow_cold
      - slow_hot
      - fast_hot
-   * - net gate current (pA)
-     - 2.17
-     - 0.089
-     - 2.17
-     - 0.29
+   * - hold current at 0.6 V (pA)
+     - 2.15
+     - 0.075
+     - 2.18
+     - 0.43
    * - leak small-signal resistance (Gohm)
-     - 7.77
+     - 7.76
      - 5.69
-     - 11.4
-     - 7.82
+     - 11.5
+     - 7.87
    * - largest leak current, output 0.3 to 0.9 V (pA)
-     - 6.86
+     - 6.87
      - 7.41
-     - 5.99
-     - 8.37
-   * - gate below its output, current times resistance (mV)
-     - 16.9
-     - 0.51
-     - 24.7
-     - 2.25
+     - 5.94
+     - 8.28
+   * - linear estimate of the gate drop (mV)
+     - 16.7
+     - 0.43
+     - 25.1
+     - 3.37
+   * - output less gate where the gate settles (mV)
+     - 25.4
+     - 5.70
+     - -11.6
+     - -1.08
 
-The plan's 50 mV bound on the gate drop leaves room for a gate area twice the 12 um2 used, so
-the input pair was sized for open-loop gain (L 1 um) rather than held to the smallest gate.
+At slow_hot and fast_hot the phase-A PMOS switch pushes more current into the gate than the
+input pair draws, so the gate settles above its output. The contributors are in the section
+QFG gate node under a sustained signal. The plan's 50 mV bound on the gate drop leaves room for
+a gate area twice the 12 um2 used, so the input pair was sized for open-loop gain (L 1 um)
+rather than held to the smallest gate.
 
 Leak stack
 ----------
 
 The stack has four devices of 0.15/20 um (3 um2 each). The gate-side pair is biased from vbl,
-one diode drop below vcm, and sits in a well tied to the gate. The output-side pair is
+one diode drop below vcm, and sits in a well tied to vcm. The output-side pair is
 biased from vbo, one diode drop below the output, and sits in a well tied to the output. One
 pair therefore limits the current at each polarity of the output swing, and the stack
 current saturates near 7 pA instead of growing with the swing.
@@ -125,8 +135,8 @@ qfg_leak``, which writes build/extracted/qfg_leak.spice.
      - ties
    * - gate-side pair
      - XL1, XL2 in one row, sharing the s1 diffusion
-     - NWell on g
-     - ntap strip along the row
+     - NWell on vcm
+     - ntap strip along the row, clear of the g line
    * - output-side pair and bias diode
      - XL4, XL3 in one row sharing s3; XD1 (16 fingers) above
      - NWell on o
@@ -149,7 +159,9 @@ is labelled on Metal1 in the top cell.
    * - port
      - use
    * - g
-     - QFG gate, gate-side end of the stack, well of the gate-side pair
+     - QFG gate, gate-side end of the stack
+   * - vcm
+     - common-mode reference, well of the gate-side pair
    * - o
      - amplifier output, output-side end, well of the output-side pair and the diode
    * - vbl
@@ -161,10 +173,12 @@ is labelled on Metal1 in the top cell.
    * - vdd, vss
      - supplies; vss is every substrate tie
 
-The cell is 744.5 um2 with 38.8 fF of wiring, clean in the kit's DRC, and matches its
+The cell is 769.6 um2 with 39.0 fF of wiring, clean in the kit's DRC, and matches its
 schematic (8 devices after parallel fingers are merged), from ``signoff run
-signoff/core.toml --only drc,lvs,pex``. The extracted wiring capacitance of each net, summed
-over its neighbours, is below.
+signoff/core.toml --only drc,lvs,pex`` on the commit that moves the gate-side well to vcm. The
+script takes the device sizes from constants at its top and places each row from the PCells'
+own geometry. The extracted wiring capacitance of each net, summed over its neighbours, is
+below.
 
 .. list-table::
    :header-rows: 1
@@ -178,19 +192,21 @@ over its neighbours, is below.
      - vbo
      - vbl
    * - wiring capacitance (fF)
-     - 8.05
-     - 14.0
+     - 0.61
+     - 14.1
      - 0.13
      - 0.34
      - 0.13
-     - 16.7
+     - 16.8
      - 7.98
 
-Of the 8.05 fF on g, 5.11 fF goes to vbl (the gate-side gate poly over the g well), which
-the 2 nA diode holds. The wiring adds under 0.1 % to the 10 pF of the gate node.
+With the well on vcm, the gate-side gate poly over the well couples to vcm, not g, and g keeps
+0.61 fF, 0.39 fF of it to vss. The wiring adds under 0.01 % to the 10 pF of the gate node.
 
 With the layout key set, every row simulates the extracted cell. The figures below are from
-the extracted qfg_leak with the other blocks on the schematic.
+the extracted qfg_leak of the first drawing, with its gate-side well on g, and the other
+blocks on the schematic; the section QFG gate node under a sustained signal has those of the
+present cell.
 
 .. list-table::
    :header-rows: 1
@@ -236,6 +252,373 @@ On the extracted cell, hp gives 22.6 Hz at fast_hot and thd12 -75.2 dBc at slow_
 +6.8 mV. loopreset gives 78.4 to 90.9 deg over the four corners, startup settles in 0 us at
 tt, slow_hot and fast_hot, tran18 gives -0.062 dB at slow_hot and overload recovers in
 3.2 us at slow_cold.
+
+QFG gate node under a sustained signal
+--------------------------------------
+
+Each gate reaches its output through a leak stack whose current saturates near 7 pA. Under a
+sustained signal the stack's current, averaged over a period, must carry the gate's own DC
+current, so the leak sets the gates' DC, the outputs' DC and the distortion below 1 kHz. This
+section gives the gate's current, the analysis, the quasi-static bench that checks it, and the
+attempts at the offset row. Figures are from ``signoff sim`` on the commit that adds this
+section, extracted ota and qfg_leak, unless a line says otherwise.
+
+Gate current by contributor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gatei bench holds both gates at the level where the gates settle (as qfgdc does), with
+gmin at 1e-15 and the drawn wells beside both leak cells. It copies each device on gp, driven
+through E sources from the circuit's own nodes, and reads the current that each copy draws out
+of the gate. ``signoff sim signoff/tahr_gain.toml gatei --corner CORNER``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - current out of gp (pA)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - input pair, gate
+     - 2.26
+     - 1.01
+     - 1.15
+     - 4.76
+   * - phase-A NMOS switch to vcm (XNR), open
+     - 0.040
+     - 0.005
+     - 0.042
+     - 0.351
+   * - phase-A PMOS switch to vcm (XPR), open
+     - -0.259
+     - -0.024
+     - -2.39
+     - -5.93
+   * - phase-B NMOS switch (XF1), open
+     - 0.018
+     - 0.002
+     - 0.019
+     - 0.613
+   * - phase-B PMOS switch (XF2), open
+     - -0.032
+     - -0.003
+     - -0.295
+     - -0.735
+   * - drain junction of XL1
+     - 0.010
+     - 0.006
+     - 0.029
+     - 0.019
+   * - leak stack, which carries the balance
+     - -2.03
+     - -0.98
+     - 1.48
+     - 0.19
+   * - gate level (V)
+     - 0.5729
+     - 0.5995
+     - 0.6199
+     - 0.5973
+   * - output less gate (mV)
+     - 25.4
+     - 5.70
+     - -11.6
+     - -1.08
+
+At fast_hot the copies' currents sum to -0.75 pA where the circuit's sum is zero; that
+remainder was not traced. The input pair sets the gate's current at tt and slow_cold, the
+phase-A PMOS switch at the hot corners, where its junction leaks more than the pair's gate
+draws, so the gate settles above its output.
+
+No well is on a gate. ``make wells`` writes the cell's three NWells as the kit's ddnwpsub
+(spice/qfg_leak_wells.sp, generated by measure/wells.py from the GDS); qfgdc and gatei place
+them beside both cells. A throw-away deck of the three diodes alone, gmin at 1e-15, gave each well's current at
+0.6 V (vdd's at 1.2 V) and its capacitance at 1 MHz; at 27 C each carries under 0.01 pA:
+
+.. list-table::
+   :header-rows: 1
+
+   * - well
+     - area (um2)
+     - round (um)
+     - current at 85 C (pA)
+     - capacitance at 85 C (fF)
+   * - on o, output-side pair
+     - 150.48
+     - 90.80
+     - 6.7
+     - 48
+   * - on vcm, gate-side pair
+     - 102.41
+     - 88.50
+     - 6.1
+     - 45
+   * - on vdd, XF2 (at 1.2 V)
+     - 51.26
+     - 47.52
+     - 3.3
+     - 23
+
+The o well loads a driven output with 48 fF beside its 2 pF, and the vcm well a driven
+reference, so neither moves a row. They stay out of the top-level netlist: with their diodes
+there, slow_cold operating points stopped (Design failures, QFG gate node under a sustained
+signal).
+
+Analysis
+~~~~~~~~
+
+Take one side, with the output a sine of amplitude A = 0.3 V about a DC level d above its
+gate, the gate current I_G out of the gate, the output-side saturation current I_o and the
+gate-side one I_g. vbo follows the output, so I_o is fixed; vbl follows vcm, so I_g grows as
+exp((g - vcm) / UT), with the slope of one UT because the gate-side well sits on vcm. Once A is
+many UT, the stack carries I_o for the fraction p = 1/2 + asin(d / A) / pi of the period and
+-I_g for the rest, and the gate settles where
+
+    I_o p - I_g (1 - p) = I_G
+
+With the outputs balanced (d near 0), I_g settles at I_o - 2 I_G, so the gate's DC moves
+from its level without signal by
+
+    dV_g = UT ln((I_o - 2 I_G) / I_g0)
+
+where I_g0 is the gate-side current at the gate's level without signal. An input offset V_os
+moves the gates apart; each side's d must then move until the gate-side current follows, which
+multiplies the offset by
+
+    G = 1 + pi A I_g / (2 UT (I_o + I_g))
+
+about 6 to 11 over the corners at full scale, against 1 without signal. A mismatch that
+tips one stack's I_o against its I_g by a fraction e moves that output by pi A e / 4, so the
+differential offset has a sigma of pi A / 4 times the sigma of e_p - e_n. The leak2 deck (a
+throw-away mismatch deck of both cells at slow_cold) gave that sigma as 20.6 %, so
+48.5 mV of output offset from the leak alone, where 97 of 100 within 30 mV needs about 13.8
+mV in all.
+
+The saturated stack current is a square wave of amplitude about I_sat = (I_o + I_g) / 2, whose
+third harmonic, 4 I_sat / (3 pi), flows into Cf at 3f. The loop puts it at the output, so
+
+    HD3 = 2 I_sat / (9 pi^2 f Cf A)
+
+which is -65.6 dBc at 7 pA, 1 kHz, 1 pF and full scale, and 20 dB worse at 100 Hz. Below
+full scale the stack is less saturated, and the worst amplitude falls between 0.45 and 0.6
+Vpp. -60 dBc at 100 Hz would need I_sat under 1.33 pA, while holding the gate needs I_sat
+above 2 I_G, up to 9.5 pA at fast_hot: no stack current meets both, so the 100 Hz row is a
+stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - source
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - gate shift at full scale (mV)
+     - analysis
+     - +4.8
+     - -5.1
+     - -2.4
+     - +5.5
+   * -
+     - qstatic
+     - +3.3
+     - -5.9
+     - -5.0
+     - +3.2
+   * - THD at 1 kHz, 1.2 Vpp (dBc)
+     - analysis
+     - -65.8
+     - -66.0
+     - -68.5
+     - -63.4
+   * -
+     - qstatic
+     - -69.5
+     - -67.3
+     - -67.4
+     - -64.6
+   * - THD at 1 kHz, worst of 0.3 to 1.2 Vpp (dBc)
+     - qstatic
+     - -66.5
+     - -62.4
+     - -65.3
+     - -62.7
+   * - THD at 100 Hz, worst of 0.3 to 1.2 Vpp (dBc)
+     - qstatic
+     - -46.5
+     - -42.4
+     - -45.3
+     - -42.7
+   * - offset gain at full scale
+     - analysis
+     - 6.3
+     - 10.9
+     - 10.2
+     - 8.8
+
+The model bench, with 1 mV planted at the OTA input, gave an offset gain of 5.1 at tt
+(quasi-static, model and transistors agreeing within 0.05 mV); the design review's reviewer
+found 9.63 at slow_cold. The analysis takes the stack as a hard limiter, so it reads the
+shift within 3 mV and the THD within 4 dB of the bench, which is the reference.
+
+Quasi-static bench
+~~~~~~~~~~~~~~~~~~
+
+A transient to steady state takes hundreds of milliseconds (the time constant is about
+pi A Cf / (2 I_sat), 60 to 70 ms), so CI runs bench/qstatic.sp instead. It holds both gates at
+DC only, at vgc + vd/2 and vgc - vd/2, and closes the loop through vd to find the outputs'
+crossing. One dc sweep then walks 13 gate levels from 0.5 to 0.65 V and, at each, sweeps vd out
+from the crossing until the outputs are 0.8 V apart (or at 98 % of where they rail), one way
+and then the other. Each point of the sweep starts from the last, because fresh solutions
+failed for some slow_cold samples (Design failures). The hold currents are the stacks' and the
+gates' net DC currents at each output level, with the sample's mismatch.
+measure/quasistatic.py interpolates them, averages them over an output sine, and solves for
+the gates' common mode and the outputs' DC level at which both averages are zero, at seven
+amplitudes from 0.3 to 1.2 Vpp, each from the last. It prints the gate shift, the output
+offset and the THD of the current into the gate at 1 kHz and 100 Hz. Cf comes from a 1 MHz AC
+run of one unit capacitor at the corner. The bench leaves out the stack's internal nodes and
+interpolates the exponential over 12.5 mV steps. ``make steady`` checks it against a long
+transient.
+
+Rows qfg_gate_shift (every corner), qfg_offset_signal (qsmc, 100 samples at slow_cold),
+thd_1khz_leak_worst (fast_hot) and thd_100hz_leak (fast_hot, stretch) read it.
+
+Directions
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - direction
+     - taken
+     - reason
+   * - no well on the gate
+     - yes
+     - The gate-side pair's well moved from g to vcm; the gate keeps only drain junctions
+       (0.01 to 0.03 pA).
+   * - each saturation current referred to its own terminal
+     - in part
+     - vbo follows the output through its diode, so I_o does not follow the gate. vbl follows
+       vcm, so I_g follows the gate: that is what lets the gate settle at all under signal,
+       at a shift of UT ln((I_o - 2 I_G) / I_g0), under 6 mV. Referring vbl to the gate
+       would leave the two saturation currents fixed and the balance to the output's DC.
+   * - device area for matching
+     - tried, not kept
+     - Attempt 6 met the offset in partial populations, but its gate capacitance left the
+       leak biases unsettled at the reset's release (attempts table).
+   * - the input pair's share of I_G
+     - kept
+     - The pair's gate current is 1 to 4.8 pA; a smaller gate costs open-loop gain and does
+       not remove the phase-A switch's share at the hot corners.
+   * - Cf and I_sat against the feedback current
+     - kept
+     - Cf is one 1 pF unit at every code, so the leak's THD is the same at every gain. A
+       larger Cf costs area in every bank section; a smaller I_sat leaves the gate at the hot
+       corners, where the phase-A switch pushes up to 5.9 pA.
+   * - the phase-A switches
+     - kept
+     - XPR, open, pushes 5.9 pA into the gate at fast_hot. A smaller PMOS, or an NMOS
+       alone, was not tried: the gate-side current already follows the gate and absorbs it
+       with a shift under 6 mV.
+
+Attempts at the offset row
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each attempt was simulated on the schematic, populations at slow_cold with the quasi-static
+bench unless the line says otherwise. Attempt 1 is the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 54
+
+   * - attempt
+     - sizes
+     - result
+   * - 1
+     - stack 0.15/20 um, bias diodes 16 fingers of 0.15/2 um, hv sinks 4/2 um
+     - POP_A1
+   * - 2
+     - gate-side pair 0.3/40 um, vbo diode 32 fingers of 0.15/4 um, thin-oxide sinks 2/20 um
+     - 15 of 17 samples within 30 mV (sigma about 21 mV); the stack reached 16.6 pA, which
+       fails THD at 1 kHz
+   * - 3
+     - attempt 2 with the output-side pair 0.3/40 um and the vbl diode 16 fingers of 0.3/4 um
+     - 15.8 to 16.9 pA at fast_hot, THD at 1 kHz -56.8 dBc
+   * - 4
+     - stack 1/20 um, 1 um diode fingers, thin-oxide sinks 2/20 um
+     - 19.9 pA at fast_hot against 8.2 pA at tt: the sink diode ran at 25 mV (Design
+       failures)
+   * - 5, 6
+     - stack 1/40 um, diodes 11 and 10 fingers of 1/2 um, thin-oxide sinks 0.5/60 um
+     - Attempt 6: gate drop 41.5 mV at tt, THD at 1 kHz -62.3 dBc at fast_hot, all 18
+       samples of two partial populations within 30 mV (sigma 8.6 to 11 mV); its drawn
+       cell was 1707.6 um2, DRC and LVS clean. But vbl and vbo settle in 80 to 120 us at
+       slow_cold against a reset release at 32 us, so leak_bias_release fails: 260 mV at
+       slow_cold, 111 mV at tt
+
+Attempt 6 would need a reset that waits for the leak bias, a change to the reset's timers
+and to the power-up rows that was not made here. The row qfg_offset_signal stays in
+signoff/pending with attempt 1's figure.
+
+Steady state in a transient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make steady`` runs bench/steady.sp for 0.4 s, about six of the leak's time constants, with
+a 1.2 Vpp sine on the inputs from the first instant, the reset running as at power-up, and
+reads the output offset and the gates over the last ten periods. The same samples then run
+through qsmc. The THD of the last 20 periods is from measure/thd.py. Figures are on the
+schematic with ota and qfg_leak extracted, from ``make steady`` on the commit that adds this
+section (the quasi-static column from the qsmc runs of the same samples).
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow_cold, 1 kHz, 18 dB, 1.2 Vpp
+     - sample 1, transient
+     - sample 1, quasi-static
+     - sample 2, transient
+     - sample 2, quasi-static
+   * - output offset (mV)
+     - +105.25
+     - +105.61
+     - -51.54
+     - -52.53
+   * - offset change over the last 10 ms (mV)
+     - +0.097
+     -
+     - -0.106
+     -
+   * - gp, gn at steady state (V)
+     - 0.5947, 0.5962
+     - 0.5938, 0.5953
+     - 0.5931, 0.5936
+     - 0.5922, 0.5926
+   * - THD at 1 kHz (dBc; transient whole amplifier, quasi-static leak alone)
+     - -63.62
+     - -64.97
+     - -66.00
+     - -67.01
+
+.. list-table::
+   :header-rows: 1
+
+   * - fast_hot, 100 Hz, 12 dB
+     - transient
+     - quasi-static (qstatic, 18 dB)
+   * - THD at 0.6 Vpp (dBc)
+     - -42.73
+     - QS_FH_06
+   * - THD at 1.2 Vpp (dBc)
+     - -44.57
+     - QS_FH_12
+
+The quasi-static bench reads the offset within 1 mV and the gates within 1 mV of the long
+transient, and the leak's THD at 100 Hz within QS_FH_DIFF dB. The leak's THD does not depend on
+the code, since Cf is one unit at every code; the transient's THD at 1 kHz adds the OTA's own
+distortion to the leak's. Each offset still moved by about 0.1 mV in the last 10 ms; with a
+time constant near 65 ms, that puts it within about 0.7 mV of its final value.
 
 Reset
 -----
@@ -431,7 +814,12 @@ same runs:
      - 22.7 us, 11.27 mV
 
 At fast_hot the dip, to 0.766 V, stays above the falling trip of 0.744 V, so the reset stays
-open through it. The previous commit, without those capacitors, gave the same 24 robust runs
+open through it. This is the detector's designed behaviour, not a missed figure: the reset
+runs again only when vdd falls below the falling trip, and a dip that stays above it leaves
+the gate charge alone: in case 5 the larger output offset from vcm at the end is 3.73 mV. The
+trip follows the NMOS threshold, so it sits lowest at fast_hot.
+
+The previous commit, without those capacitors, gave the same 24 robust runs
 and 100 of 100 mc18 samples at slow_hot, but 2 of 100 mc18 samples at slow_cold stopped
 (samples 78 and 97). The smallest deck that showed a stop is one mc18 sample at slow_cold
 (about 20 s); no stop is left in the population above. The same commit's startup, startlate and
@@ -828,13 +1216,20 @@ Per side, with the n side the mirror image, the model solves::
      i(in -> b_k)  = e_k u_k / ron (v_in - v_bk)
      i(vcm -> b_k) = (1 - e_k) u_k / ron (v_vcm - v_bk)
      i(b_k -> gp)  = u_k cu d(v_bk - v_gp)/dt
-   feedback:         i(gp -> outn) = cu d(v_gp - v_outn)/dt + gleak (v_gp - v_outn)
-   gate parasitic:   i(gp -> vss)  = cp d(v_gp)/dt
+   feedback:         i(gp -> outn) = cu d(v_gp - v_outn)/dt + i_stack
+   leak stack:       t = tanh((v_gp - v_outn) / (2 vtrans))
+                     i_stack = t / (1 / (isat_gate (e^w + e^r)) + 1 / (isat_out (1 + e^(2u))))
+                     w = (v_gp - v_vcm) / vslope_gate,  r = (v_outn - v_vcm) / vtrans,
+                     u = (v_gp - v_outn) / (2 vtrans): saturates at isat_gate e^w toward the
+                     output and at isat_out toward the gate
+   gate:             i(gp -> vss)  = cp d(v_gp)/dt + ig + gig (v_gcm - v_vcm) + gdm (v_gp - v_gn) / 2
    OTA, differential:
      vd      = v_gp - v_gn + vos
-     dx/dt   = sr tanh(vd / vslew) - (2 pi gbw / a0) x,   vslew = sr / (2 pi gbw)
+     dx/dt   = sr tanh(vd / vslew) - (2 pi gbw / a0) x - 10 (2 pi gbw) (x - clamp(x, +/- xmax)),
+               vslew = sr / (2 pi gbw), xmax just past the widest differential output
      dy/dt   = 2 pi fp2 (x - y)
-     v_outp  = clamp(v_vcm + y/2),  v_outn = clamp(v_vcm - y/2), through 1 ohm
+     v_outp  = clamp(v_vcm + vocm + acm (v_gcm - v_vcm) + y/2), v_outn likewise with -y/2,
+               through 1 ohm
      clamp   = a softplus limit between vss + headroom_low and vdd - headroom_high,
                rounded over 20 mV
 
@@ -862,10 +1257,18 @@ its own ngspice deck under model/, and the fits are in measure/modelfit.py.
      - V/s
      - OTA in inverting unity gain, 1.2 V differential step (slew.sp)
      - mean slope from 20 to 80 % of the output step
-   * - gleak
-     - S
-     - one leak cell on its replica bias, gate side held (leak.sp)
-     - current out of the gate side per volt on the output side at 1 Hz
+   * - isat_gate, vslope_gate, isat_out, vtrans
+     - A, V, A, V
+     - three leak cells on their replica bias, gate sides at vcm and 50 mV either side,
+       output side swept (leak.sp)
+     - saturation currents toward the output and toward the gate, the gate-side current's
+       slope with the gate level, and the transition voltage that gives the measured
+       conductance at 1 Hz
+   * - ig, gig, gdm, vocm, acm
+     - A, S, S, V, V/V
+     - gates held at vcm and 50 mV below, vos apart (gate.sp), and the OTA run
+     - the gate's own current and its slopes with the gates' common mode and difference;
+       the output common mode and its slope with the gates' common mode
    * - cu, ron
      - F, ohm
      - one side's bank and leak cell at the code, gate node driven (network.sp)
@@ -877,8 +1280,9 @@ its own ngspice deck under model/, and the fits are in measure/modelfit.py.
        capacitance at 1 MHz, and the estimated 20 fF gate wire load
    * - vos
      - V
-     - transistors at the closed-loop operating point (transistors.sp)
-     - outp - outn at DC, where the loop has unity gain
+     - transistors at the closed-loop operating point in reset phase B (offset.sp)
+     - outp - outn at DC, where each gate is tied to its output; the small-signal fixture's
+       held gates read the open-loop output instead
 
 The bench then runs the transistors (transistors.sp, the gain and bw18 fixture through
 bench/acfix.sp) and the model (closed_loop.sp, the same drive and load through

@@ -258,3 +258,157 @@ faults were built against the drawn core and the stock flow. Each was shown by a
      - Waived for the block: density is judged on the whole chip after its fill. The flow
        runs the kit's main and extra rules without density, and says so.
      - logic_violations (flow)
+
+Review of the signed-off design
+-------------------------------
+
+Once the whole specification had signed off, four reviewers read the netlists, layout, model
+and logic (G1 to G7), and one more read the plan for the gate node and power-down (A1 to A5).
+The table names what covers each finding now. Findings that belong to the power-down work
+are not covered yet, and the table says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - id
+     - finding
+     - covered by
+   * - G1
+     - The gate-side well on g leaks about 3.4 pA at 85 C, in no netlist.
+     - The well moved to vcm; spice/qfg_leak_wells.sp (from ``make wells``, checked against
+       the GDS by ``make rules``) carries it; qfg_gate_drop with gmin at 1e-15; the gatei
+       bench's table of the gate's current by contributor (Design notes, QFG gate node under
+       a sustained signal).
+   * - G2
+     - The output offset grows about ten times under a sustained signal.
+     - Row qfg_offset_signal (qsmc, 100 samples at slow_cold, quasi-static), unmet and in
+       signoff/pending with three recorded attempts; ``make steady`` checks the quasi-static
+       figures against one long transient of the same sample.
+   * - G3
+     - The leak sets the distortion below 1 kHz.
+     - Rows thd_1khz_leak_worst (qstatic, worst of 0.3 to 1.2 Vpp, fast_hot) and
+       thd_100hz_leak (stretch), the transient row thd_1khz_leak, ``make steady`` at 100 Hz
+       and fast_hot, and ``make thdfreq`` (doc/thd_frequency.png).
+   * - G4
+     - The model's offset is the OTA's open-loop output.
+     - The model bench takes vos from a closed-loop run in reset phase B, and row
+       model_offset_signal compares model and transistors with 1 mV planted at the OTA input
+       in both (tests/test_model.py, test_bench_reads_a_known_offset).
+   * - G5
+     - The model's internal states wind up when the output clips.
+     - The OTA state is bounded in model/tahr_gain.va; row model_overload compares recovery
+       with the transistors' overload bench; test_unbounded_state_winds_up shows the unbound
+       model at 10.4 us against 0.29 us.
+   * - G6
+     - The layout-rule script's tests miss a factor of two.
+     - Not covered yet: taken with the power-down work.
+   * - G7
+     - ``make func`` fails on a fresh clone.
+     - Every target that simulates depends on ``layout``; both README commands run on a clean
+       clone with an empty HOME before the CI run.
+   * - A1
+     - -60 dBc at 100 Hz cannot be met with this gate current.
+     - thd_100hz_leak is a stretch row; the binding row is at 1 kHz at the worst amplitude;
+       the gate current is budgeted by contributor (gatei).
+   * - A2
+     - The well diode brings 2.4 pA of simulator current.
+     - qfgdc and gatei take the gate-node budget with gmin at 1e-15 and the wells beside both
+       leak cells; qstatic and qsmc, with no diode in their netlist, run at the default gmin,
+       where their figures agree with 1e-15 (Design failures, QFG gate node under a sustained
+       signal).
+   * - A3
+     - A switch cannot stop an ideal bias source.
+     - Not covered yet: taken with the power-down work.
+   * - A4
+     - The worst amplitude lies between the two named.
+     - The quasi-static rows take the worst of seven amplitudes from 0.3 to 1.2 Vpp.
+   * - A5
+     - A 100 Hz transient to steady state does not fit CI.
+     - Quasi-static benches in CI; ``make steady`` keeps the long transients.
+   * - minor
+     - reset_rearm is designed behaviour.
+     - Recorded in the Design notes (Reset edge population, robust case 5) and taken off
+       signoff/pending.
+   * - minor
+     - A misspelt model parameter is ignored.
+     - The model bench fails on ngspice's unrecognised parameter
+       (test_misspelt_parameter_fails).
+   * - minor
+     - Logic, OTA end dummies, model rows on the high-pass corner and second pole.
+     - Not covered yet: taken with the power-down work.
+
+Review of the gate-node design
+------------------------------
+
+One reviewer, given only the specification, the plan and a note on the new gate-node design
+with its netlists and benches, worked the cases below through it before the leak cell was
+redrawn, by analysis and with its own benches on the schematic (single samples unless a count
+is given). The last column says what the design or its benches now do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 36 8 50
+
+   * - id
+     - finding
+     - severity
+     - answer
+   * - R1
+     - The offset budget of 48.5 mV leaves out the OTA's offset: 1 mV planted at the OTA
+       input gives 9.63 mV of output offset at full scale (quasi-static, slow_cold), and 20
+       mc18 samples give an offset sigma of 2.23 mV right after the reset, about 21 mV from
+       the OTA alone against an allowance of 13.8 mV.
+     - serious
+     - R1_ANSWER
+   * - R2
+     - With the well on vcm the gate-side current follows (g - vcm) / UT, not n UT (n of
+       0.94 to 1.01 from its own bench); the note's n = 1.3 got the sign of the shift wrong at
+       tt and slow_hot.
+     - minor
+     - Corrected: the Design notes predict with UT and a refined offset gain; the
+       quasi-static bench is the reference.
+   * - R3
+     - The OTA's tail leaves saturation below a gate level of about 0.53 V at slow_cold
+       (-25 mV of margin at 0.50 V, +59 mV at 0.60 V).
+     - minor
+     - The gates settle at 0.573 to 0.620 V without signal and move under 6 mV with it
+       (qstatic, every corner). The bench's levels under 0.55 V serve interpolation for
+       samples whose gates sit low.
+   * - R4
+     - An overload without rst shifts the gates' charge and takes 15 to 25 ms to recover
+       (its analysis); with rst the gates return within 0.1 mV.
+     - minor
+     - The datasheet asks for rst after an over-range and gives the recovery without it.
+   * - R5
+     - The recovery row is not at risk (3.04 us at slow_cold).
+     - none
+     - No change.
+   * - R6
+     - The reset's edges are clean at nominal process; XF2's charge is at most about 7 fC a
+       side.
+     - none
+     - Releases with mismatch were not rerun; the mc18 population covers them.
+   * - R7
+     - The quasi-static bench leaves out the stack's internal nodes and interpolates an
+       exponential over 12.5 mV steps (up to about 5 % of current); no long transient was
+       reported.
+     - minor
+     - ``make steady`` runs the long transient beside the quasi-static figures of the same
+       samples (Design notes, Steady state in a transient). The grid was not refined.
+   * - R8
+     - At the hot corners the phase-A PMOS switch XPR is the largest gate current; the
+       fast_hot column leaves 0.73 pA; the switches' type and size are not weighed.
+     - minor
+     - The switch choice is in the directions table; the 0.75 pA at fast_hot is not traced,
+       and the Design notes say so.
+   * - R9
+     - The o well was left out of the netlist to avoid a convergence failure.
+     - minor
+     - No well is in the top-level netlist now: the gate-node budget benches (qfgdc, gatei)
+       place all three beside both cells at gmin 1e-15, and the Design notes give the o
+       well's estimated leakage and capacitance on the output it loads.
+   * - R10
+     - gmin and the well choice are sound; hp gives 22.38 Hz at fast_hot with either gmin.
+     - none
+     - No change.

@@ -79,6 +79,100 @@ Replica diode out of saturation at fast_hot
    current did not follow the mirror ratio. Fix: a wider diode (4/2 um, two fingers), whose gate
    stays between 0.2 and 0.5 V over the corners.
 
+QFG gate node under a sustained signal
+--------------------------------------
+
+These came from the qstatic, qsmc, qfgdc, gatei and vboset benches (``signoff sim``) while
+the gate node was reworked, on the schematic unless the entry says otherwise.
+
+A well on the gate leaked into it
+   The gate-side pair's well was tied to g. Its junction to the substrate, in no netlist,
+   carries about 3.4 pA at 85 C. Fix: the well sits on vcm, and measure/wells.py writes the
+   drawn wells as the kit's ddnwpsub (spice/qfg_leak_wells.sp) for the gate-node budget
+   benches. The gate now carries only drain junctions, which the MOS cards hold.
+
+The kit's diode refused as a block
+   spice/qfg_leak_wells.sp was first listed as a cell in signoff/tahr_gain.toml, and signoff
+   refused it: its schematic has no .subckt ddnwpsub, which lives in the kit's diodes.lib.
+   Fix: the decks include it above the cells, and the corner library brings ddnwpsub.
+
+The wells' diodes stopped slow_cold samples
+   With the wells' ddnwpsub beside each cell in the top-level netlist, 18 of 100 slow_cold
+   samples of qsmc stopped at an operating point or a sweep point with railed outputs, each
+   at a well's diode ("trouble with x1.xc.xwlp.xwo"). With the vcm well alone, 3 of the first
+   11 stopped in the same way at gmin 1e-15, one where the solver moved from 1e-12 to 1e-15 at
+   a point it had just solved, and with every well at the default gmin one of the first 11
+   stopped at the AC operating point. The gate's figures do not move with gmin: gatei's
+   currents and qstatic's shift and THD at slow_hot and fast_hot agree to 5 uV and 0.01 dB
+   between 1e-12 and 1e-15. Fix: the wells stay out of the top-level netlist, none being on
+   a gate; qfgdc and gatei, which take the gate-node budget at 1e-15, place them beside both
+   cells, and qstatic and qsmc run at the default gmin.
+
+Sweeps that started from a transient's state
+   qstatic first measured Cf with a 10 ns transient from uic. With the wells added, the dc
+   sweep that followed started from that state and converged to outputs at 1.8 V on a 1.2 V
+   supply. Fix: Cf comes from a 1 MHz AC run at balanced outputs, with no transient.
+
+Cold starts on the rail
+   A dc sweep that starts on a rail solves its first point from scratch, and that failed
+   for a fifth of the slow_cold samples. A loop closed through vd with a gain of 1 left the
+   outputs apart by the input offset; with a gain of 1000 and no limit the solver found
+   both outputs at the rail and vd at -47 V. Fix: the first operating point closes the loop
+   through vd with a gain of 1000 limited to 30 mV, every run of vgc levels starts from
+   there, and each sweep starts where the last one ended.
+
+Fresh operating points at each gate level
+   With the loop through vd at a gain of 1000, the operating point at some gate levels from
+   0.5 to 0.5625 V failed for 4 of the first 16 slow_cold samples: gmin and source stepping
+   failed, and ngspice fell back to a transient operating point, which leaves the 1e12 H
+   holds open (the bench caught each: gates 28 mV off their hold). A gain of 100 helped one
+   sample at one level, not the rest. Fix: one dc sweep walks every gate level and both
+   halves of each, so each point starts from the last, and the loop's gain is 100. A run
+   takes a minute.
+
+A path that started from a fallback
+   The first version of that path started open-loop at the crossing. For one slow_cold
+   sample its first point fell back to a transient operating point, and the path kept a
+   state whose hold currents were 3 pA off a fresh solution at the same node voltages (to
+   5 uV). Its gates sat 47 mV low without signal, and no steady state was found above
+   0.14 Vpp, where the long transient of the same sample settles at -51.5 mV of offset.
+   abstol at 1e-14 changed neither solution. Checking the holds on every point of each
+   half, with a fresh solution at each level, showed that the halves' own first points fall
+   back too, for most samples at 0.5 V. Fix: the path starts as the crossing does, with the
+   loop closed at a gain of 1, raises the gain to 100 and hands vd over to the sweep, and
+   its hold currents at the crossing must agree with the crossing's own solution within
+   50 fA (they agreed within 0.07 fA for the first two samples, one of which still fell back
+   at its first point). That sample then gives -52.5 mV.
+
+Two states on the rail
+   One slow_cold sample gave a first sweep point 19 mV off the second, on the rail, and the
+   quasi-static script refused the block as not monotonic. Fix: the sweeps stop where the
+   outputs reach 0.72 V apart (or 98 % of where they rail), past the 0.6 V that full scale
+   needs. A slow_cold sample with 105 mV of offset under signal then needed 0.706 V, so the
+   sweeps now run to 0.8 V.
+
+The gate drop read low
+   qfgdc gave the gate drop as the gate current times the stack's small-signal resistance:
+   16.7 mV at tt, where the gates settle 25.4 mV under the outputs. The stack's resistance
+   rises as the gate falls against vcm. Fix: qfgdc finds the hold level at which the holds
+   carry no current and reports the gate's distance from its output there.
+
+Output offset under a sustained signal (open)
+   At steady state under a full-scale 1 kHz sine at 18 dB, the output offset of the 0.15/20 um
+   stack has a sigma near 49 mV at slow_cold, against 0.55 mV without signal. The two
+   saturation currents of each stack differ by 20 % (sigma, the difference between the two
+   cells), and the output moves by pi A / 4 per unit of that imbalance. Larger devices fix
+   the offset (attempt 6, Design notes, QFG gate node under a sustained signal), but their
+   gate capacitance leaves the leak biases 260 mV from their settled values when the reset
+   releases at slow_cold. The row stays in signoff/pending.
+
+Wide leak devices raised the fast_hot stack current
+   With leak devices of 1/20 um and thin-oxide sinks of 2/20 um (attempt 4), the stack
+   carried 19.9 pA at fast_hot against 8.2 pA at tt. The sink diode carried its 2 nA at
+   25 mV, so its copies, with their drains high, ran nearly twice as high, and the wide bias
+   diode's source-gate voltage fell under UT. Fix in attempts 5 and 6: sinks of 0.5/60 um
+   and a stack L of 40 um, which doubles the diode's current density.
+
 OTA
 ---
 
@@ -212,11 +306,13 @@ Supply detector trips too close to the lowest supply
    near 10 uA per square, where vgs stays within 2 mV from -40 to 85 C. The rising trip is now
    0.932 V at slow_cold, 0.917 V at slow_hot, 0.840 V at tt and 0.755 V at fast_hot (trip bench).
 
-A supply dip at fast_hot stays above the falling trip (open)
+A supply dip at fast_hot stays above the falling trip
    At fast_hot a dip to 58 % of 1.32 V is 0.766 V, above the falling trip of 0.744 V, so the reset
    does not run again; the outputs stay within 4 mV of vcm through it (robust case 5). The trip
    follows the NMOS threshold, 0.755 V at ff against 0.932 V at ss; a pull-up current that rises
-   with the process corner would narrow that spread, and was not tried.
+   with the process corner would narrow that spread, and was not tried. This was listed as
+   open; it is the detector's designed behaviour, recorded in the Design notes (Reset edge
+   population), and is no longer in signoff/pending.
 
 Stops return on the extracted core
    With the drawn OTA and leak cells extracted, 2 of the first 26 mc18 samples at slow_cold

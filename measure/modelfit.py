@@ -9,6 +9,7 @@ import scipy.optimize
 
 import gain
 import ngdata
+import settle
 from ngdata import DataError
 
 
@@ -148,6 +149,11 @@ def slew_rate(time, values, path="input"):
 
 # leak
 
+LEAK_SWING_V = 0.3
+LEAK_GATE_STEP_V = 0.05
+STACK_EXPONENT_MAX = 80
+
+
 def leak_conductance(frequency, current, at_hz=1.0, path="input"):
     """Conductance from o to g: the current out of the held gate side per volt on o."""
     value = complex_at(frequency, current, at_hz, path)
@@ -157,6 +163,160 @@ def leak_conductance(frequency, current, at_hz=1.0, path="input"):
     if abs(value.imag) > 0.1 * abs(value.real):
         raise DataError(f"{path}: leak current is not resistive at {at_hz:g} Hz; lower the frequency")
     return conductance
+
+
+def stack_current(gate, out, isat_gate, vslope, isat_out, vtrans):
+    """Leak stack current from g to o, gate and out against vcm, as in model/tahr_gain.va:
+    t / (1 / (isat_gate (e^w + e^r)) + 1 / (isat_out (1 + e^(2u)))), u = (g - o) / (2 vtrans),
+    t = tanh(u), w = gate / vslope, r = out / vtrans."""
+    gate = numpy.asarray(gate, dtype=float)
+    out = numpy.asarray(out, dtype=float)
+    u = (gate - out) / (2 * vtrans)
+
+    # exponents bounded as in the model
+    def bounded(x):
+        return numpy.exp(numpy.clip(x, -STACK_EXPONENT_MAX, STACK_EXPONENT_MAX))
+
+    gate_terms = bounded(gate / vslope) + bounded(out / vtrans)
+    out_terms = 1 + bounded(2 * u)
+    return numpy.tanh(u) / (1 / (isat_gate * gate_terms) + 1 / (isat_out * out_terms))
+
+
+def leak_saturation(vo, imid, ilow, ihigh, vcm, step=LEAK_GATE_STEP_V, swing=LEAK_SWING_V, path="input"):
+    """(isat_gate, vslope_gate, isat_out) from the stack currents g to o over the output
+    sweep vo, the gates at vcm (imid) and step below (ilow) and above (ihigh):
+    isat_gate at o = vcm - swing, isat_out at o = vcm + swing, and the gate-side current's
+    rise per e-fold from the two outer gates."""
+    if vo[0] > vcm - swing + 1e-9 or vo[-1] < vcm + swing - 1e-9:
+        raise DataError(f"{path}: the output sweep does not cover vcm +/- {swing:g} V")
+    isat_gate = float(numpy.interp(vcm - swing, vo, imid))
+    isat_out = -float(numpy.interp(vcm + swing, vo, imid))
+    low = float(numpy.interp(vcm - swing, vo, ilow))
+    high = float(numpy.interp(vcm - swing, vo, ihigh))
+    for name, value in (("gate-side", isat_gate), ("output-side", isat_out), ("lower gate's", low),
+                        ("upper gate's", high)):
+        if not value > 0:
+            raise DataError(f"{path}: {name} saturation current {value:.3g} A is not positive (sign?)")
+    if not low < isat_gate < high:
+        raise DataError(f"{path}: the gate-side current does not rise with the gate "
+                        f"({low:.3g}, {isat_gate:.3g}, {high:.3g} A)")
+    vslope = 2 * step / math.log(high / low)
+    return isat_gate, vslope, isat_out
+
+
+def leak_transition(isat_gate, isat_out, conductance):
+    """Transition voltage that gives the stack its measured slope at zero."""
+    return isat_gate * isat_out / ((isat_gate + isat_out) * conductance)
+
+
+def leak_fit_error(vo, currents, gates, vcm, isat_gate, vslope, isat_out, vtrans):
+    """Largest difference between the stack's fitted and measured currents, over the
+    largest measured current, over every gate level."""
+    worst = 0.0
+    scale = 0.0
+    for gate, current in zip(gates, currents):
+        error = stack_current(gate - vcm, vo - vcm, isat_gate, vslope, isat_out, vtrans) - current
+        worst = max(worst, float(numpy.max(numpy.abs(error))))
+        scale = max(scale, float(numpy.max(numpy.abs(current))))
+    return worst / scale
+
+
+def gate_current(pin, stack_in, path="input"):
+    """DC current out of a held gate: what its source supplies plus what the stack brings in."""
+    current = -pin + stack_in
+    if abs(current) > 1e-9:
+        raise DataError(f"{path}: gate current {current:.3g} A; a nanoampere or more is no leak")
+    return current
+
+
+GATE_SLOPE_MAX_S = 1e-9
+
+
+def gate_slope(levels, values, path="input", limit=GATE_SLOPE_MAX_S):
+    """(value at vcm, rise per volt) of a gate current, or an output level, from two gate
+    levels against vcm, one of them vcm."""
+    if len(levels) != 2 or len(values) != 2:
+        raise DataError(f"{path}: {len(levels)} gate levels; a slope needs two")
+    if 0.0 not in [round(level, 9) for level in levels]:
+        raise DataError(f"{path}: no gate level at vcm among {', '.join(f'{v:g}' for v in levels)} V")
+    if abs(levels[1] - levels[0]) < 1e-3:
+        raise DataError(f"{path}: gate levels {levels[0]:g} and {levels[1]:g} V are too close for a slope")
+    slope = (values[1] - values[0]) / (levels[1] - levels[0])
+    if abs(slope) > limit:
+        raise DataError(f"{path}: a slope of {slope:.3g} per volt of gate level, beyond {limit:g}")
+    at_vcm = values[0] if round(levels[0], 9) == 0.0 else values[1]
+    return at_vcm, slope
+
+
+# quasi-static gate under a sustained sine
+
+QUASI_STATIC_POINTS = 720
+QUASI_STATIC_HARMONICS = range(3, 10, 2)
+
+
+def quasi_static(amplitude, isat_gate, vslope, isat_out, vtrans, ig, cf, frequency, gig=0.0, vocm=0.0, acm=0.0):
+    """(gate shift against vcm, THD in dBc) of a QFG gate whose opposite output swings
+    vcm + vocm + acm shift - amplitude sin(wt), the gate held at vcm + shift by the loop:
+    the shift makes the stack's mean current carry the gate's own current ig + gig shift,
+    and the stack's harmonics flow through cf into the output. The two sides' even
+    harmonics are common mode, so the differential THD counts the odd ones. No THD
+    without signal."""
+    phase = 2 * math.pi * numpy.arange(QUASI_STATIC_POINTS) / QUASI_STATIC_POINTS
+    swing = amplitude * numpy.sin(phase)
+
+    def current(shift):
+        return stack_current(shift, vocm + acm * shift - swing, isat_gate, vslope, isat_out, vtrans)
+
+    def mean(shift):
+        return float(numpy.mean(current(shift))) + ig + gig * shift
+
+    low, high = -amplitude - 10 * vtrans, 10 * vslope
+    if mean(low) * mean(high) > 0:
+        raise DataError(f"no quasi-static gate level for {ig:.3g} A within {low:.3g} .. {high:.3g} V")
+    shift = scipy.optimize.brentq(mean, low, high, xtol=1e-7)
+    if amplitude == 0:
+        return shift, None
+    spectrum = numpy.fft.rfft(current(shift)) * 2 / QUASI_STATIC_POINTS
+    # harmonic h of current in the gate: h-th harmonic of output, over h w cf
+    power = sum((abs(spectrum[h]) / (2 * math.pi * h * frequency * cf)) ** 2 for h in QUASI_STATIC_HARMONICS)
+    if power <= 0:
+        return shift, -math.inf
+    return shift, 10 * math.log10(power / amplitude**2)
+
+
+# model against transistors under a sustained sine, from measure/quasistatic.py's tables
+
+AMPLITUDE_COLUMNS = ["offset_mv", "shift_gp_mv", "shift_gn_mv", "thd1k_dbc", "thd100_dbc"]
+
+
+def read_amplitudes(path):
+    """Per-amplitude table of measure/quasistatic.py --write, scale vpp."""
+    table = ngdata.read(path, AMPLITUDE_COLUMNS)
+    if table.scale_name != "vpp":
+        raise DataError(f"{path}: scale is {table.scale_name!r}; expected vpp")
+    return table
+
+
+def amplitude_errors(model, transistors):
+    """Largest |model - transistors| over the amplitudes: (offset mV, gate shift mV,
+    THD dB, with the amplitude and figure of the THD's)."""
+    if model.points != transistors.points or not numpy.allclose(model.scale, transistors.scale, rtol=0,
+                                                                atol=1e-9):
+        raise DataError(f"{model.path} and {transistors.path} are not on the same amplitudes")
+
+    def worst(names):
+        found = (0.0, None, None)
+        for name in names:
+            difference = model.column(name) - transistors.column(name)
+            index = int(numpy.argmax(numpy.abs(difference)))
+            if abs(difference[index]) >= abs(found[0]):
+                found = (float(difference[index]), float(model.scale[index]), name)
+        return found
+
+    offset = worst(["offset_mv"])[0]
+    shift = worst(["shift_gp_mv", "shift_gn_mv"])[0]
+    distortion, vpp, name = worst(["thd1k_dbc", "thd100_dbc"])
+    return offset, shift, distortion, vpp, name
 
 
 # gate network
@@ -227,6 +387,42 @@ def wire_load(text, subcircuit, net):
     if not found:
         raise DataError(f"no cparasitic on {net} in subcircuit {subcircuit}")
     return total
+
+
+# overload
+
+OVERLOAD_BAND_V = 10e-3
+OVERLOAD_TAIL_S = 20e-6
+OVERLOAD_STEADY_V = 2e-3
+OVERLOAD_BALANCE_V = 0.1
+
+
+def overload_recovery(time, outp, outn, start, release, path="input", band=OVERLOAD_BAND_V):
+    """(recovery time after release, shift of outp - outn) of an overload from start to
+    release: the time until both outputs stay within band of their mean over the last
+    OVERLOAD_TAIL_S, and that final difference against the one before start."""
+    end = time[-1]
+    if not (time[0] < start - OVERLOAD_TAIL_S and end > release + 2 * OVERLOAD_TAIL_S):
+        raise DataError(f"{path}: the run {time[0]:g} .. {end:g} s does not hold the overload "
+                        f"{start:g} .. {release:g} s with room either side")
+    before = (settle.tail_mean(time, outp, start - OVERLOAD_TAIL_S, start)
+              - settle.tail_mean(time, outn, start - OVERLOAD_TAIL_S, start))
+    if abs(before) > OVERLOAD_BALANCE_V:
+        raise DataError(f"{path}: the outputs are {1e3 * before:+.0f} mV apart before the overload; "
+                        f"no balance to recover to")
+    times = []
+    for name, values in (("outp", outp), ("outn", outn)):
+        _, points = settle.span(time, values, end - OVERLOAD_TAIL_S, end)
+        if numpy.max(points) - numpy.min(points) > OVERLOAD_STEADY_V:
+            raise DataError(f"{path}: {name} still moves over the last {OVERLOAD_TAIL_S * 1e6:g} us")
+        final = settle.tail_mean(time, values, end - OVERLOAD_TAIL_S, end)
+        recovery = settle.settling_time(time, values, final, release, band)
+        if recovery is None:
+            raise DataError(f"{path}: {name} never settles after the overload")
+        times.append(recovery)
+    after = (settle.tail_mean(time, outp, end - OVERLOAD_TAIL_S, end)
+             - settle.tail_mean(time, outn, end - OVERLOAD_TAIL_S, end))
+    return max(times), after - before
 
 
 # comparison

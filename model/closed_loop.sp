@@ -1,10 +1,17 @@
 * tahr-gain model: closed loop
-.param code=3
+.param code=3 vos=0
 
 * the model in the transistors' place
 .include $ROOT/model/instance.sp
 .include model.lib
 .include $ROOT/bench/acdrive.sp
+
+* gates held at DC only, at vcm as bench/acfix.sp holds the transistors'
+* They sit vos apart about vcm, so that the OTA with its input offset vos stays at balance.
+lgp x1.gp gphold 1e12
+lgn x1.gn gnhold 1e12
+vgphold gphold vcmr {-vos / 2}
+vgnhold gnhold vcmr {vos / 2}
 
 .control
 pre_osdi tahr_gain.osdi

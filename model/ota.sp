@@ -1,4 +1,5 @@
 * tahr-gain model: OTA open loop
+.param vos=0
 
 * supplies and references
 vdd vdd 0 {vdd}
@@ -7,11 +8,16 @@ ib vdd ibias dc {10u + 0}
 xbias ibias nb vdd 0 bias
 
 * differential drive on the gates, 0.6 V common mode
-vid id 0 dc 0 ac 1
-egp sgp vcm id 0 0.5
-egn sgn vcm id 0 -0.5
-rgp sgp gp 1k
-rgn sgn gn 1k
+* held at -vos, the offset of the closed-loop run, so that the outputs sit at balance
+vid id 0 dc {-vos} ac 1
+.csparam vos={vos}
+vgcm gcm vcm 0
+egp sgp gcm id 0 0.5
+egn sgn gcm id 0 -0.5
+rgp sgp gpa 1k
+rgn sgn gna 1k
+vmgp gpa gp 0
+vmgn gna gn 0
 
 x1 gp gn outp outn cmc nb vdd 0 ota
 xcm outp outn vcm cmc nb vdd 0 cmfb
@@ -21,7 +27,7 @@ cop outp 0 4.1p
 con outn 0 4.1p
 
 .control
-save v(outp) v(outn) v(gp) v(gn) v(sgp)
+save v(outp) v(outn) v(gp) v(gn) v(sgp) vmgp#branch vmgn#branch
 set wr_singlescale
 set wr_vecnames
 
@@ -42,10 +48,17 @@ let igp = (v(sgp) - v(gp)) / 1k
 let vgp = v(gp)
 wrdata ota_ac.dat vod vid igp vgp
 
-* transfer near the swing limits
-dc vid -3m 3m 10u
+* transfer near the swing limits, about the balance
+let lo = -3m - vos
+let hi = 3m - vos
+dc vid $&lo $&hi 10u
 let outp = v(outp)
 let outn = v(outn)
 wrdata ota_dc.dat outp outn
+
+* input pair's gate current, gates 50 mV below vcm and at vcm
+dc vgcm -50m 0 50m
+let ipair = (vmgp#branch + vmgn#branch) / 2
+wrdata ota_gate.dat ipair
 .endc
 .end

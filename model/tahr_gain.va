@@ -9,17 +9,26 @@
     I(vcm, bottom) <+ (1 - (enable)) * (units) / ron * V(vcm, bottom); \
     I(bottom, gate) <+ (units) * cu * ddt(V(bottom, gate));
 
-module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss);
-    inout inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss;
-    electrical inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss;
-    electrical gp, gn, x, y;
+// gp and gn are the QFG gates, ports so that a deck can probe or preset them
+module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss, gp, gn);
+    inout inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss, gp, gn;
+    electrical inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss, gp, gn;
+    electrical x, y;
     electrical bp0, bp1, bp2, bp3, bn0, bn1, bn2, bn3;
 
     // capacitor network
     parameter real cu = 1e-12 from (0:inf);             // unit capacitor, F
     parameter real cp = 0.3e-12 from [0:inf);           // gate parasitic to ground, F
     parameter real ron = 2.5e3 from (0:inf);            // switch of a one-unit section, ohm
-    parameter real gleak = 1e-10 from [0:inf);          // leak stack across each Cf, S
+
+    // leak stack across each Cf, and the gate's own current
+    parameter real isat_gate = 7e-12 from (0:inf);      // gate-side saturation current, gate at vcm, A
+    parameter real vslope_gate = 0.026 from (0:inf);    // gate-side current: gate rise per e-fold, V
+    parameter real isat_out = 7e-12 from (0:inf);       // output-side saturation current, A
+    parameter real vtrans = 0.026 from (0:inf);         // transition voltage of the stack, V
+    parameter real ig = 0 from (-inf:inf);              // DC current out of each gate at vcm, A
+    parameter real gig = 0 from (-inf:inf);             // its rise with both gates above vcm, S
+    parameter real gdm = 0 from (-inf:inf);             // its rise with one gate above their mean, S
 
     // OTA
     parameter real a0 = 1500 from (1:inf);              // open-loop DC gain, V/V
@@ -27,6 +36,8 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss);
     parameter real fp2 = 20e6 from (0:inf);             // second pole, Hz
     parameter real sr = 10e6 from (0:inf);              // differential slew rate, V/s
     parameter real vos = 0 from (-inf:inf);             // input offset, V
+    parameter real vocm = 0 from (-inf:inf);            // output common mode against vcm, gates at vcm, V
+    parameter real acm = 0 from (-1:1);                 // its rise per volt of gate common mode, V/V
     parameter real headroom_high = 0.12 from [0:inf);   // output swing limit below vdd, V
     parameter real headroom_low = 0.12 from [0:inf);    // output swing limit above vss, V
     parameter real vsoft = 0.02 from (0:inf);           // rounding of the swing limit, V
@@ -39,8 +50,16 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss);
     // normalising capacitance of the OTA's state equations, F
     localparam real cn = 1e-12;
 
+    // bound of the OTA state: rate against gbw, margin beyond the widest output
+    localparam real bound_rate = 10;
+    localparam real bound_margin = 0.1;
+
     real b1, b0, en1, en2, en3;
-    real vslew, wp1, wp2, vd, vhigh, vlow, vop, von;
+    real vslew, wp1, wp2, vd, vhigh, vlow, vop, von, xmax;
+    real up, un, wp, wn, rp, rn, vocm_gates;
+
+    // bound of the stack's exponents, beyond any level the rails allow
+    localparam real expmax = 80;
 
     // softplus, overflow-safe
     analog function real softplus;
@@ -60,6 +79,35 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss);
         real v, low, high, soft;
         begin
             clamp = v - soft * softplus((v - high) / soft) + soft * softplus((low - v) / soft);
+        end
+    endfunction
+
+    // leak stack current from g to o
+    // Two saturating pairs in series. Toward o the gate-side pair limits it at
+    // isg = isat_gate e^w, w = (g - vcm) / vslope_gate, which grows as the gate rises against
+    // vcm; toward g the output-side pair limits it at isat_out. With u = (g - o) / (2 vtrans),
+    // t = tanh(u), the series form of two weak-inversion pairs is
+    //   i = 2 t / ((1 + t) / isg + (1 - t) / isat_out)
+    // from -isat_out to +isg, with a slope at zero of isg isat_out / ((isg + isat_out) vtrans).
+    // It is evaluated as
+    //   i = t / (1 / (isat_gate (e^w + e^r)) + 1 / (isat_out (1 + e^(2u)))),  r = (o - vcm) / vtrans
+    // which is the same where vslope_gate equals vtrans, as in weak inversion, and stays finite
+    // and monotonic in g when the gate is far below vcm.
+    analog function real stack;
+        input t, gate_terms, out_terms, is_gate, is_out;
+        real t, gate_terms, out_terms, is_gate, is_out;
+        begin
+            stack = t / (1 / (is_gate * gate_terms) + 1 / (is_out * out_terms));
+        end
+    endfunction
+
+    // e^x with x held within +/- expmax
+    // OpenVAF's limexp settled operating points up to 10 % off exp on the stack's currents.
+    analog function real boundexp;
+        input x, bound;
+        real x, bound;
+        begin
+            boundexp = exp(clamp(x, -bound, bound, 1));
         end
     endfunction
 
@@ -84,31 +132,54 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss);
         `section(inn, bn2, gn, en2, 2)
         `section(inn, bn3, gn, en3, 4)
 
-        // feedback unit and leak, gate to the opposite output
-        I(gp, outn) <+ cu * ddt(V(gp, outn)) + gleak * V(gp, outn);
-        I(gn, outp) <+ cu * ddt(V(gn, outp)) + gleak * V(gn, outp);
+        // feedback unit and leak stack, gate to the opposite output
+        up = V(gp, outn) / (2 * vtrans);
+        un = V(gn, outp) / (2 * vtrans);
+        wp = V(gp, vcm) / vslope_gate;
+        wn = V(gn, vcm) / vslope_gate;
+        rp = V(outn, vcm) / vtrans;
+        rn = V(outp, vcm) / vtrans;
+        I(gp, outn) <+ cu * ddt(V(gp, outn))
+            + stack(tanh(up), boundexp(wp, expmax) + boundexp(rp, expmax), 1 + boundexp(2 * up, expmax),
+                    isat_gate, isat_out);
+        I(gn, outp) <+ cu * ddt(V(gn, outp))
+            + stack(tanh(un), boundexp(wn, expmax) + boundexp(rn, expmax), 1 + boundexp(2 * un, expmax),
+                    isat_gate, isat_out);
 
-        // gate parasitics
-        I(gp, vss) <+ cp * ddt(V(gp, vss));
-        I(gn, vss) <+ cp * ddt(V(gn, vss));
+        // gate parasitics and gate current
+        // linear in the gates' common mode and difference
+        // The input pair's share moves with the common mode only: the loop balances the
+        // pair, so a difference of the gates is the pair's offset, not a gate-source step.
+        I(gp, vss) <+ cp * ddt(V(gp, vss)) + ig + gig * (0.5 * (V(gp) + V(gn)) - V(vcm)) + gdm * 0.5 * V(gp, gn);
+        I(gn, vss) <+ cp * ddt(V(gn, vss)) + ig + gig * (0.5 * (V(gp) + V(gn)) - V(vcm)) + gdm * 0.5 * V(gn, gp);
+
+        // swing limits
+        vhigh = V(vdd) - headroom_high;
+        vlow = V(vss) + headroom_low;
 
         // OTA first stage: tanh-limited transconductor into its integrator
         // dV(x)/dt = sr tanh(vd / vslew) - wp1 V(x): small-signal gain a0, gain-bandwidth
         // product gbw, and V(x) never moves faster than sr.
+        // Beyond +/- xmax, just past the widest differential output, a restoring rate of
+        // bound_rate times 2 pi gbw holds V(x) within about vslew / bound_rate of it, so an
+        // overload cannot wind it up (a0 vslew, about 150 V, otherwise).
         vslew = sr / (`M_TWO_PI * gbw);
         wp1 = `M_TWO_PI * gbw / a0;
         vd = V(gp, gn) + vos;
-        I(x) <+ cn * (ddt(V(x)) + wp1 * V(x) - sr * tanh(vd / vslew));
+        xmax = 2 * max(vhigh - V(vcm), V(vcm) - vlow) + bound_margin;
+        I(x) <+ cn * (ddt(V(x)) + wp1 * V(x) - sr * tanh(vd / vslew)
+            + bound_rate * `M_TWO_PI * gbw * (V(x) - clamp(V(x), -xmax, xmax, vsoft)));
 
         // OTA second pole
         wp2 = `M_TWO_PI * fp2;
         I(y) <+ cn * (ddt(V(y)) - wp2 * (V(x) - V(y)));
 
-        // outputs about vcm within the swing limits
-        vhigh = V(vdd) - headroom_high;
-        vlow = V(vss) + headroom_low;
-        vop = clamp(V(vcm) + 0.5 * V(y), vlow, vhigh, vsoft);
-        von = clamp(V(vcm) - 0.5 * V(y), vlow, vhigh, vsoft);
+        // outputs about vcm within the swing limits, with the CMFB's error
+        // The gates follow the output common mode through the stacks, nearly twice as far,
+        // so a millivolt here is two in the gate shift under signal.
+        vocm_gates = vocm + acm * (0.5 * (V(gp) + V(gn)) - V(vcm));
+        vop = clamp(V(vcm) + vocm_gates + 0.5 * V(y), vlow, vhigh, vsoft);
+        von = clamp(V(vcm) + vocm_gates - 0.5 * V(y), vlow, vhigh, vsoft);
         I(outp) <+ (V(outp) - vop) / rout;
         I(outn) <+ (V(outn) - von) / rout;
 

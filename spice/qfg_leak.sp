@@ -3,10 +3,10 @@
 
 * gate-side pair, well on vcm
 * The well sits on vcm, not on g, so that its junction to the substrate loads the reference
-* and not the gate, and the drain junctions on g see almost no bias. Two in series against a bias diode of 16 fingers of 0.15/2 um set the stack current near
-* 7 pA at every corner. The fingers are as narrow as these devices, so that the narrow-width
-* effect cancels.
-XL1 g vbl s1 vcm sg13_lv_pmos w=0.15u l=20u         ; WL 3 um2 for matching
+* and not the gate. Two devices in series against a bias diode of 16 fingers of 0.15/2 um
+* set the stack current near 7 pA at every corner. The fingers are as narrow as these
+* devices, so that the narrow-width effect cancels.
+XL1 g vbl s1 vcm sg13_lv_pmos w=0.15u l=20u         ; narrowest finger, W/L sets the stack current
 XL2 s1 vbl s2 vcm sg13_lv_pmos w=0.15u l=20u        ; as XL1
 
 * output-side pair, well on o

@@ -2,11 +2,14 @@
 import math
 import os
 import pathlib
+import re
+import shutil
 import subprocess
 import sys
 
 import numpy
 import pytest
+import scipy.optimize
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -47,6 +50,9 @@ READERS = {
     "ota_dc.dat": (modelfit.read_sweep, ["outp", "outn"]),
     "slew_fall.dat": (modelfit.read_tran, ["vod"]),
     "leak_ac.dat": (modelfit.read_ac, ["ig"]),
+    "leak_iv.dat": (modelfit.read_sweep, ["imid", "ilow", "ihigh"]),
+    "overload_model.dat": (modelfit.read_tran, ["outp", "outn"]),
+    "qs_amps_model.dat": (lambda path, names: modelfit.read_amplitudes(path), None),
     "network_ac.dat": (modelfit.read_ac, ["itop", "iin", "icm", "ifb"]),
     "closed_model.dat": (modelfit.read_ac, ["out", "in"]),
 }
@@ -220,6 +226,192 @@ def test_leak_conductance_refusals():
         modelfit.leak_conductance(table.scale, table.column("ig"), at_hz=1e3)
 
 
+LEAK_COLUMNS = ["imid", "ilow", "ihigh"]
+
+
+def leak_iv():
+    table = modelfit.read_sweep(cases_file("leak_iv.dat"), LEAK_COLUMNS)
+    return table.scale, [table.column(name) for name in LEAK_COLUMNS]
+
+
+def test_stack_current_limits_and_slope():
+    isat_gate, vslope, isat_out, vtrans = 3e-12, 0.026, 9e-12, 0.026
+    for gate in (-0.05, 0.0, 0.05):
+        isg = isat_gate * math.exp(gate / vslope)
+        assert modelfit.stack_current(gate, gate - 1.0, isat_gate, vslope, isat_out, vtrans) == pytest.approx(isg)
+        assert modelfit.stack_current(gate, gate + 1.0, isat_gate, vslope, isat_out, vtrans) == pytest.approx(
+            -isat_out)
+        assert modelfit.stack_current(gate, gate, isat_gate, vslope, isat_out, vtrans) == 0
+        slope = modelfit.stack_current(gate, gate - 1e-6, isat_gate, vslope, isat_out, vtrans) / 1e-6
+        assert slope == pytest.approx(isg * isat_out / ((isg + isat_out) * vtrans), rel=1e-5)
+
+
+def test_stack_current_with_the_gate_far_below():
+    # the current toward the gate stays near isat_out and rises with the gate
+    gates = numpy.linspace(-1.0, 0.0, 101)
+    current = modelfit.stack_current(gates, 0.3, 3e-12, 0.026, 9e-12, 0.026)
+    assert numpy.all(numpy.isfinite(current))
+    assert numpy.all(numpy.diff(current) > -1e-24) and current[-1] > current[0]
+    assert current[0] == pytest.approx(-9e-12, rel=1e-3)
+
+
+def test_leak_saturation_recovers_the_case():
+    vo, currents = leak_iv()
+    isat_gate, vslope, isat_out = modelfit.leak_saturation(vo, *currents, case.LEAK_VCM_V)
+    assert isat_gate == pytest.approx(case.LEAK_ISAT_GATE_A, rel=1e-4)
+    assert vslope == pytest.approx(case.LEAK_VSLOPE_V, rel=1e-4)
+    assert isat_out == pytest.approx(case.LEAK_ISAT_OUT_A, rel=1e-4)
+    vtrans = modelfit.leak_transition(isat_gate, isat_out, case.LEAK_S)
+    assert vtrans == pytest.approx(case.LEAK_VTRANS_V, rel=1e-4)
+    fit = modelfit.leak_fit_error(vo, currents, case.LEAK_GATES_V, case.LEAK_VCM_V, isat_gate, vslope, isat_out,
+                                  vtrans)
+    # the case is the exact series form, which the model meets where vslope equals vtrans
+    assert fit < 1e-3
+
+
+def test_leak_fit_error_sees_a_wrong_transition():
+    vo, currents = leak_iv()
+    fit = modelfit.leak_fit_error(vo, currents, case.LEAK_GATES_V, case.LEAK_VCM_V, case.LEAK_ISAT_GATE_A,
+                                  case.LEAK_VSLOPE_V, case.LEAK_ISAT_OUT_A, 2 * case.LEAK_VTRANS_V)
+    assert fit > 0.05
+
+
+def test_leak_saturation_refusals():
+    vo, (imid, ilow, ihigh) = leak_iv()
+    with pytest.raises(DataError, match="does not cover"):
+        modelfit.leak_saturation(vo[5:], imid[5:], ilow[5:], ihigh[5:], case.LEAK_VCM_V)
+    with pytest.raises(DataError, match="not positive"):
+        modelfit.leak_saturation(vo, -imid, -ilow, -ihigh, case.LEAK_VCM_V)
+    with pytest.raises(DataError, match="does not rise with the gate"):
+        modelfit.leak_saturation(vo, imid, ihigh, ilow, case.LEAK_VCM_V)
+
+
+def test_gate_current():
+    # the source supplies 2.17 pA into the gate, the stack brings 0.08 pA: the gate draws 2.25 pA
+    assert modelfit.gate_current(-2.17e-12, 0.08e-12) == pytest.approx(2.25e-12)
+    with pytest.raises(DataError, match="no leak"):
+        modelfit.gate_current(-2e-9, 0.0)
+
+
+def test_gate_slope():
+    # 1.91 pA at 50 mV below vcm, 2.25 pA at vcm: 6.8 pS
+    assert modelfit.gate_slope((-0.05, 0.0), (1.91e-12, 2.25e-12)) == pytest.approx((2.25e-12, 6.8e-12))
+    assert modelfit.gate_slope((0.0, 0.05), (2.25e-12, 2.59e-12)) == pytest.approx((2.25e-12, 6.8e-12))
+    # the output common mode, with its own limit
+    assert modelfit.gate_slope((-0.05, 0.0), (-3.7e-3, 0.6e-3), limit=0.5) == pytest.approx((0.6e-3, 0.086))
+
+
+def test_gate_slope_refusals():
+    with pytest.raises(DataError, match="needs two"):
+        modelfit.gate_slope((-0.05, 0.0, 0.05), (1e-12, 2e-12, 3e-12))
+    with pytest.raises(DataError, match="no gate level at vcm"):
+        modelfit.gate_slope((-0.05, -0.02), (1e-12, 2e-12))
+    with pytest.raises(DataError, match="too close"):
+        modelfit.gate_slope((-0.0005, 0.0), (1e-12, 2e-12))
+    with pytest.raises(DataError, match="beyond"):
+        modelfit.gate_slope((-0.05, 0.0), (0.0, 1e-9))
+
+
+# model against transistors under a sine
+
+def test_amplitude_errors():
+    model = modelfit.read_amplitudes(cases_file("qs_amps_model.dat"))
+    transistors = modelfit.read_amplitudes(cases_file("qs_amps_transistors.dat"))
+    offset_err, shift_err, thd_err, vpp, name = modelfit.amplitude_errors(model, transistors)
+    assert offset_err == pytest.approx(case.QS_OFFSET_ERR_MV, abs=1e-9)
+    assert shift_err == pytest.approx(case.QS_SHIFT_ERR_MV, abs=1e-9)
+    assert thd_err == pytest.approx(case.QS_THD_ERR_DB, abs=1e-9)
+    assert (vpp, name) == (0.3, "thd100_dbc")
+    # the other way round, the same sizes with the other sign
+    assert modelfit.amplitude_errors(transistors, model)[:3] == pytest.approx((-offset_err, -shift_err, -thd_err))
+
+
+def test_amplitude_errors_on_other_amplitudes_fail(tmp_path):
+    text = cases_file("qs_amps_model.dat").read_text().replace(" 6.00000000e-01", " 6.50000000e-01", 1)
+    (tmp_path / "moved.dat").write_text(text)
+    model = modelfit.read_amplitudes(tmp_path / "moved.dat")
+    transistors = modelfit.read_amplitudes(cases_file("qs_amps_transistors.dat"))
+    with pytest.raises(DataError, match="same amplitudes"):
+        modelfit.amplitude_errors(model, transistors)
+
+
+# quasi-static gate under a sine
+
+def square_wave_thd_db(isat, amplitude, cf, frequency):
+    ratio = sum((4 * isat / (h * math.pi) / (2 * math.pi * h * frequency * cf * amplitude)) ** 2
+                for h in (3, 5, 7, 9))
+    return 10 * math.log10(ratio)
+
+
+@pytest.mark.parametrize("ig", [0.0, 1e-12, -2e-12])
+def test_quasi_static_square_wave(ig):
+    # a sharp stack, 0.1 mV a decade: a square wave that stays near half duty, whose
+    # gate-side level the gate shift sets so that the mean carries ig
+    isat, amplitude, cf, frequency, sharp = 5e-12, 0.3, 1e-12, 100.0, 1e-4
+    shift, distortion = modelfit.quasi_static(amplitude, isat, sharp, isat, sharp, ig, cf, frequency)
+    assert shift == pytest.approx(sharp * math.log(1 - 2 * ig / isat), abs=1e-6)
+    if ig == 0:
+        assert distortion == pytest.approx(square_wave_thd_db(isat, amplitude, cf, frequency), abs=0.05)
+        # the third harmonic alone is 4 / (9 pi) isat / (2 pi f cf amplitude); h5 to h9 add 0.70 dB
+        third = 20 * math.log10(4 / (9 * math.pi) * isat / (2 * math.pi * frequency * cf * amplitude))
+        assert distortion - third == pytest.approx(0.70, abs=0.01)
+
+
+def test_quasi_static_follows_frequency():
+    values = [modelfit.quasi_static(0.3, 6.8e-12, 0.026, 6.9e-12, 0.026, 2e-12, 1e-12, hz)[1] for hz in (100, 1e3)]
+    assert values[0] - values[1] == pytest.approx(20.0, abs=1e-6)
+
+
+def test_quasi_static_gate_falls_with_its_current():
+    shifts = [modelfit.quasi_static(0.3, 6.8e-12, 0.026, 6.9e-12, 0.026, ig, 1e-12, 1e3)[0]
+              for ig in (-1e-12, 0.0, 1e-12, 2e-12)]
+    assert all(later < earlier for earlier, later in zip(shifts, shifts[1:]))
+
+
+def test_quasi_static_gate_follows_the_output_common_mode():
+    # a symmetric stack with no gate current carries nothing at rest with the gate on the
+    # outputs' common mode, vocm + acm shift, so the gate sits at vocm / (1 - acm)
+    vocm, acm = 2e-3, 0.1
+    shift, _ = modelfit.quasi_static(0.0, 5e-12, 0.026, 5e-12, 0.026, 0.0, 1e-12, 1e3, vocm=vocm, acm=acm)
+    assert shift == pytest.approx(vocm / (1 - acm), abs=1e-6)
+
+
+def test_quasi_static_gate_current_slope():
+    # a gate current that rises with the gate holds it lower
+    base = modelfit.quasi_static(0.3, 6.8e-12, 0.026, 6.9e-12, 0.026, 2e-12, 1e-12, 1e3)[0]
+    held = modelfit.quasi_static(0.3, 6.8e-12, 0.026, 6.9e-12, 0.026, 2e-12, 1e-12, 1e3, gig=20e-12)[0]
+    assert held != base and abs(held) < abs(base) + 1e-4
+
+
+def test_quasi_static_without_a_level_fails():
+    # the stack brings at most isat_out into the gate
+    with pytest.raises(DataError, match="no quasi-static gate level"):
+        modelfit.quasi_static(0.3, 5e-12, 0.026, 5e-12, 0.026, 6e-12, 1e-12, 1e3)
+
+
+# overload
+
+def test_overload_recovery():
+    table = modelfit.read_tran(cases_file("overload_model.dat"), ["outp", "outn"])
+    recovery, shift = modelfit.overload_recovery(table.scale, table.column("outp"), table.column("outn"),
+                                                 *case.OVERLOAD_S)
+    assert recovery == pytest.approx(case.OVERLOAD_RECOVERY_S, abs=5e-9)
+    assert shift == pytest.approx(case.OVERLOAD_SHIFT_V, abs=1e-9)
+
+
+def test_overload_recovery_refusals():
+    table = modelfit.read_tran(cases_file("overload_model.dat"), ["outp", "outn"])
+    time, outp, outn = table.scale, table.column("outp"), table.column("outn")
+    with pytest.raises(DataError, match="does not hold"):
+        modelfit.overload_recovery(time, outp, outn, 100e-6, 290e-6)
+    moving = outp + 1e-4 * (time - time[0]) / 1e-6
+    with pytest.raises(DataError, match="still moves"):
+        modelfit.overload_recovery(time, moving, outn, *case.OVERLOAD_S)
+    # outputs railed before the overload: nothing to recover to
+    with pytest.raises(DataError, match="no balance"):
+        modelfit.overload_recovery(time, numpy.full_like(time, 1.05), numpy.full_like(time, 0.15), *case.OVERLOAD_S)
+
+
 # gate network
 
 NETWORK_COLUMNS = ["itop", "iin", "icm", "ifb"]
@@ -355,30 +547,109 @@ def test_deck_has_includes_and_parameters(tmp_path):
     assert lines[-2:] == [".param code=1", ".end"]
 
 
+SCHEMATIC_OTA = """.subckt ota gp gn outp outn cmc nb vdd vss
+XM1 x1 gp ts vss sg13_lv_nmos w=12u l=1u ng=4 ; input
+XM2 x2 gn ts vss sg13_lv_nmos w=12u l=1u ng=4
+XM0 ts nb vss vss sg13_lv_nmos w=8u l=2u ng=2
+.ends ota
+.subckt other gp gn
+XM1 a gn 0 0 sg13_lv_nmos w=1u l=1u
+.ends other
+"""
+
+
+def test_planted_netlist_schematic():
+    text, moved = bench.planted_netlist(SCHEMATIC_OTA, 1e-3)
+    lines = text.splitlines()
+    assert moved == 1
+    # -1 mV behind gn is +1 mV at gp, as the model's vos
+    assert lines[1] == "VPLANT gn_plant gn dc -0.001"
+    assert lines[2].split()[2] == "gp"
+    assert lines[3].split()[:3] == ["XM2", "x2", "gn_plant"]
+    # another cell's gn stays
+    assert text.count("gn_plant") == 2
+
+
+def test_planted_netlist_extracted_fingers():
+    ota = (".subckt ota gp gn outp outn cmc nb vdd vss\n"
+           "X1 x2 gn ts vss sg13_lv_nmos ad=0.57p w=3u l=1u\nX11 x1 gp ts vss sg13_lv_nmos ad=0.57p w=3u l=1u\n"
+           "X36 x1 gp ts vss sg13_lv_nmos w=3u l=1u\nX40 x2 gn ts vss sg13_lv_nmos w=3u l=1u\n"
+           "C1 gn vss 1f\n.ends\n")
+    text, moved = bench.planted_netlist(ota, -2e-3)
+    assert moved == 2
+    assert "VPLANT gn_plant gn dc 0.002" in text
+    assert "C1 gn vss 1f" in text
+
+
+def test_planted_netlist_beside_a_source_on_gp():
+    text, moved = bench.planted_netlist(offset_ota(SCHEMATIC_OTA, 1e-3), 1e-3)
+    assert moved == 1
+    assert "VOFFSET gp_offset gp dc 0.001" in text
+
+
+@pytest.mark.parametrize("text, message", [
+    (SCHEMATIC_OTA.replace(".subckt ota", ".subckt amp"), "0 subckt ota"),
+    (SCHEMATIC_OTA.replace("XM2 x2 gn", "XM2 x2 gx"), "0 devices gated by gn"),
+    (SCHEMATIC_OTA.replace("XM1 x1 gp ts vss", "XM1 x1 gp ts vss sg13_lv_nmos\nXM1B x1 gp ts vss"),
+     "expected a matched pair"),
+    (SCHEMATIC_OTA.replace("ota gp gn", "ota gn gp"), "expected gp gn first"),
+])
+def test_planted_netlist_refusals(text, message):
+    with pytest.raises(bench.RunError, match=message):
+        bench.planted_netlist(text, 1e-3)
+
+
 # the model's own equations
 
-MODEL = {"cu": 1e-12, "cp": 0.2e-12, "ron": 2e3, "gleak": 2 * math.pi * 1e-12 * 10.0, "a0": 1000.0,
-         "gbw": 20e6, "fp2": 40e6, "sr": 10e6, "vos": 5e-3, "headroom_high": 0.15, "headroom_low": 0.15}
+# the leak's slope at zero, isat / (2 vtrans), puts its corner with cu at 10 Hz
+LEAK_CORNER_HZ = 10.0
+VTRANS = 0.026
+MODEL = {"cu": 1e-12, "cp": 0.2e-12, "ron": 2e3,
+         "isat_gate": 2 * VTRANS * 2 * math.pi * 1e-12 * LEAK_CORNER_HZ, "vslope_gate": VTRANS,
+         "isat_out": 2 * VTRANS * 2 * math.pi * 1e-12 * LEAK_CORNER_HZ, "vtrans": VTRANS, "ig": 1e-12,
+         "a0": 1000.0, "gbw": 20e6, "fp2": 40e6, "sr": 10e6, "vos": 5e-3, "headroom_high": 0.15,
+         "headroom_low": 0.15}
 
 
 @pytest.fixture(scope="module")
-def model_run(tmp_path_factory):
-    """The model in the closed-loop fixture at codes 0 and 3."""
+def compiled(tmp_path_factory):
+    """Folder with the compiled model, the test parameters and a header."""
     folder = tmp_path_factory.mktemp("model")
     bench.compile_model(folder)
     (folder / "model.lib").write_text("* test parameters\n" + bench.model_card(MODEL))
-    header = folder / "header.spice"
-    header.write_text("* test header\n.param vdd=1.2\n.temp 27\n")
+    # the solver's tolerances below the stacks' picoamperes
+    (folder / "header.spice").write_text("* test header\n.param vdd=1.2\n.temp 27\n"
+                                         ".option reltol=1e-6 abstol=1e-18\n")
+    return folder
+
+
+def run_folder(compiled, name, card=None):
+    run = compiled / name
+    run.mkdir()
+    (run / "tahr_gain.osdi").write_bytes((compiled / "tahr_gain.osdi").read_bytes())
+    (run / "model.lib").write_text(card or (compiled / "model.lib").read_text())
+    return run
+
+
+def own_deck(run, name, text):
+    """A deck of the test's own, in the layout of bench.write_deck."""
+    deck = run / f"{name}.sp"
+    deck.write_text(text)
+    bench.simulate(deck)
+
+
+@pytest.fixture(scope="module")
+def model_run(compiled):
+    """The model in the closed-loop fixture at codes 0 and 3."""
+    header = compiled / "header.spice"
     results = {}
     for code in (0, 3):
-        run = folder / f"code{code}"
-        run.mkdir()
-        for name in ("tahr_gain.osdi", "model.lib"):
-            (run / name).write_bytes((folder / name).read_bytes())
-        bench.simulate(bench.write_deck("closed_loop", run, [header], {"code": code}))
+        run = run_folder(compiled, f"code{code}")
+        print(f"model test: closed loop at code {code}", file=sys.stderr)
+        bench.simulate(bench.write_deck("closed_loop", run, [header], {"code": code, "vos": MODEL["vos"]}))
         results[code] = modelfit.read_ac(run / "model_ac.dat", ["out", "in"])
         _, outp, outn = offset.operating_point(run / "model_op.dat", "outp", "outn")
-        results["offset", code] = outp - outn
+        results["held", code] = outp - outn
     return results
 
 
@@ -399,17 +670,163 @@ def test_model_high_pass_corner(model_run):
     response = numpy.abs(table.column("out") / table.column("in"))
     reference = response[numpy.argmin(numpy.abs(table.scale - 1e3))]
     at = numpy.argmin(numpy.abs(table.scale - 10.0))
-    # the leak's corner of 10 Hz, lowered by the gate's capacitance over the loop gain
+    # the leak's corner of 10 Hz at the held gates, lowered by the gate's capacitance over the
+    # loop gain
     loop = (1 + MODEL["a0"]) * MODEL["cu"]
-    corner = 10.0 * loop / (loop + 8 * MODEL["cu"] + MODEL["cp"])
+    corner = LEAK_CORNER_HZ * loop / (loop + 8 * MODEL["cu"] + MODEL["cp"])
     expected = -10 * math.log10(1 + (corner / table.scale[at]) ** 2)
     assert expected == pytest.approx(-2.97, abs=0.01)
-    assert 20 * math.log10(response[at] / reference) == pytest.approx(expected, abs=0.01)
+    # the gates, held vos apart, sit a little off the stacks' zero
+    assert 20 * math.log10(response[at] / reference) == pytest.approx(expected, abs=0.02)
 
 
-def test_model_offset(model_run):
+def test_model_held_at_balance(model_run):
+    # the closed-loop fixture holds the gates vos apart, so the OTA sits at balance
     for code in (0, 3):
-        assert model_run["offset", code] == pytest.approx(MODEL["vos"], rel=0.01)
+        assert abs(model_run["held", code]) < 1e-6
+
+
+DC_DECK = """* tahr-gain model test: free operating point
+.param code={code}
+.include $ROOT/model/instance.sp
+.include model.lib
+.include $ROOT/model/trandrive.sp
+.include {header}
+vsp sp vcmr 0
+vsn sn vcmr 0
+.control
+pre_osdi tahr_gain.osdi
+set wr_singlescale
+set wr_vecnames
+op
+let outp = v(outp)
+let outn = v(outn)
+let gp = v(x1.gp)
+let gn = v(x1.gn)
+wrdata dc_op.dat outp outn gp gn
+.endc
+.end
+"""
+
+
+def free_offset(parameters):
+    """outp - outn of the model with free gates at DC: each stack carries ig into its gate,
+    the OTA's DC gain holds the gates' difference at -vos plus its output over a0."""
+    stack = [parameters[name] for name in ("isat_gate", "vslope_gate", "isat_out", "vtrans")]
+
+    def gate(out):
+        return scipy.optimize.brentq(lambda level: modelfit.stack_current(level, out, *stack) + parameters["ig"],
+                                     -0.5, 0.5, xtol=1e-12)
+
+    def balance(y):
+        return gate(-y / 2) - gate(y / 2) + parameters["vos"] - y / parameters["a0"]
+
+    # within +/- 10 mV of vcm the stacks can still bring ig into the gates
+    return scipy.optimize.brentq(balance, -0.02, 0.02, xtol=1e-12)
+
+
+@pytest.mark.parametrize("code", [0, 3])
+@pytest.mark.parametrize("ig", [0.0, MODEL["ig"]])
+def test_model_offset(compiled, code, ig):
+    # free gates: with no gate current the stacks' DC gain is one and the output offset is
+    # vos; with it, each gate sits below its output and moves more than its output does
+    parameters = dict(MODEL, ig=ig)
+    run = run_folder(compiled, f"dc{code}_{ig:g}", "* gate current\n" + bench.model_card(parameters))
+    own_deck(run, "dc", DC_DECK.format(code=code, header=compiled / "header.spice"))
+    table = ngdata.read(run / "dc_op.dat", ["outp", "outn", "gp", "gn"])
+    outp, outn = table.column("outp")[0], table.column("outn")[0]
+    expected = free_offset(parameters)
+    if ig == 0:
+        assert expected == pytest.approx(MODEL["vos"], rel=2e-3)
+    else:
+        assert expected < 0.8 * MODEL["vos"]
+    assert outp - outn == pytest.approx(expected, rel=2e-3)
+    for gate, output in (("gp", outn), ("gn", outp)):
+        current = modelfit.stack_current(table.column(gate)[0] - 0.6, output - 0.6, MODEL["isat_gate"],
+                                         MODEL["vslope_gate"], MODEL["isat_out"], MODEL["vtrans"])
+        assert current == pytest.approx(-ig, abs=1e-3 * MODEL["isat_out"])
+
+
+STACK_DECK = """* tahr-gain model test: stack current
+.include $ROOT/model/instance.sp
+.include model.lib
+.include $ROOT/model/trandrive.sp
+.include {header}
+.param code=3
+
+* both gates driven together: the OTA stays at balance and the outputs at vcm
+vsp sp vcmr 0
+vsn sn vcmr 0
+vgate gate vcmr 0
+vhp x1.gp gate 0
+egn x1.gn 0 x1.gp 0 1
+.control
+pre_osdi tahr_gain.osdi
+set wr_singlescale
+set wr_vecnames
+save vhp#branch v(outn)
+dc vgate -0.3 0.3 0.01
+let igate = -vhp#branch
+let outn = v(outn)
+wrdata stack.dat igate outn
+.endc
+.end
+"""
+
+
+# gate current slope and output common mode, as the bench fits them at tt
+GATE_AND_CM = {"gig": 6.7e-12, "vocm": 0.6e-3, "acm": 0.086}
+
+
+def test_model_stack_matches_its_equation(compiled):
+    parameters = dict(MODEL, vos=0.0, **GATE_AND_CM)
+    run = run_folder(compiled, "stack", "* no offset\n" + bench.model_card(parameters))
+    own_deck(run, "stack", STACK_DECK.format(header=compiled / "header.spice"))
+    table = ngdata.read(run / "stack.dat", ["igate", "outn"])
+    gate = table.scale
+    # the outputs' common mode follows the gates'
+    assert numpy.allclose(table.column("outn"), 0.6 + parameters["vocm"] + parameters["acm"] * gate, atol=1e-6)
+    expected = modelfit.stack_current(gate, table.column("outn") - 0.6, MODEL["isat_gate"], MODEL["vslope_gate"],
+                                      MODEL["isat_out"], MODEL["vtrans"]) + MODEL["ig"] + parameters["gig"] * gate
+    assert numpy.allclose(table.column("igate"), expected, rtol=1e-5, atol=1e-18)
+
+
+def test_model_overload_does_not_wind_up(compiled):
+    # 0.3 V differential at code 3 for 50 us: a wound-up state held the output clipped
+    # for about 10 us after the input returned
+    run = run_folder(compiled, "overload")
+    print("model test: overload", file=sys.stderr)
+    bench.simulate(bench.write_deck("overload", run, [compiled / "header.spice"], {"code": 3, "vos": MODEL["vos"]}))
+    table = modelfit.read_tran(run / "overload_model.dat", ["outp", "outn"])
+    recovery, shift = modelfit.overload_recovery(table.scale, table.column("outp"), table.column("outn"),
+                                                 *bench.OVERLOAD_S)
+    assert recovery < 1e-6
+    assert abs(shift) < 20e-3
+
+
+def test_unbounded_state_winds_up(compiled):
+    # the same overload on a copy of the model without the bound: the run that shows it
+    run = run_folder(compiled, "unbounded")
+    source = (ROOT / "model" / "tahr_gain.va").read_text()
+    assert source.count("localparam real bound_rate = 10;") == 1
+    (run / "unbounded.va").write_text(source.replace("bound_rate = 10;", "bound_rate = 0;"))
+    result = subprocess.run(["openvaf", str(run / "unbounded.va"), "-o", str(run / "tahr_gain.osdi")],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout + result.stderr
+    print("model test: overload without the bound", file=sys.stderr)
+    bench.simulate(bench.write_deck("overload", run, [compiled / "header.spice"], {"code": 3, "vos": MODEL["vos"]}))
+    table = modelfit.read_tran(run / "overload_model.dat", ["outp", "outn"])
+    recovery, _ = modelfit.overload_recovery(table.scale, table.column("outp"), table.column("outn"),
+                                             *bench.OVERLOAD_S)
+    assert recovery > 5e-6
+
+
+def test_misspelt_parameter_fails(compiled):
+    # ngspice warns about an unknown name on the card and runs on with the default
+    card = bench.model_card(MODEL).replace("isat_out=", "isat_ot=")
+    run = run_folder(compiled, "misspelt", "* misspelt\n" + card)
+    with pytest.raises(bench.RunError, match="unrecognized parameter"):
+        bench.simulate(bench.write_deck("closed_loop", run, [compiled / "header.spice"], {"code": 3}))
 
 
 def test_model_bandwidth_follows_gbw(model_run):
@@ -420,3 +837,80 @@ def test_model_bandwidth_follows_gbw(model_run):
     # closed loop near gbw * beta: well above at 100 kHz, well below at 10 MHz
     assert response[numpy.argmin(numpy.abs(table.scale - 1e5))] / reference > 0.99
     assert response[numpy.argmin(numpy.abs(table.scale - 10 * MODEL["gbw"] * beta))] / reference < 0.2
+
+
+# the bench on transistors with a known offset
+
+OFFSET_V = 1e-3
+OFFSET_CONFIG = """kind = "models"
+kit = "ihp-sg13g2"
+
+[models]
+no_liberty = "test of the model bench with a known offset"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[library]
+cells = {cells}
+schematic = "spice/{{cell}}.sp"
+bench = "model"
+reason = "the model bench alone"
+
+[spice]
+options = "method=gear reltol=1e-4"
+init = ["set num_threads=1"]
+
+[[cell]]
+name = "ota"
+schematic = "{ota}"
+
+[[bench]]
+name = "model"
+cell = {cells}
+command = "python3 model/bench.py"
+"""
+
+
+def offset_ota(text, volts):
+    """The OTA with a source in series with its gp input, on the first input device."""
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) > 2 and fields[0].upper() == "XM1" and fields[2] == "gp":
+            fields[2] = "gp_offset"
+            lines[index:index + 1] = [f"VOFFSET gp_offset gp dc {volts:g}", " ".join(fields)]
+            return "\n".join(lines) + "\n"
+    raise AssertionError("no input device XM1 on gp in spice/ota.sp")
+
+
+def test_bench_reads_a_known_offset(tmp_path):
+    # 1 mV in series with the OTA's gp input, in a test copy of the OTA: the closed-loop run
+    # reads 1 mV, where the small-signal fixture's held gates give a0 times it
+    (tmp_path / "ota.sp").write_text(offset_ota((ROOT / "spice" / "ota.sp").read_text(), OFFSET_V))
+    cells = '["ota", "cmfb", "bias", "leak_bias", "qfg_leak", "reset", "capbank", "gain_decode"]'
+    config = tmp_path / "model_offset.toml"
+    config.write_text(OFFSET_CONFIG.format(cells=cells, ota=tmp_path / "ota.sp"))
+    print("model test: model bench with a 1 mV OTA offset, about 30 s", file=sys.stderr)
+    result = subprocess.run(["signoff", "sim", str(config), "model", "--corner", "tt", "--out", str(tmp_path / "out")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=600)
+    run = tmp_path / "out" / "spec" / "model" / "tt"
+    log = (run / "command.log").read_text()
+    assert "VOFFSET" in (run / "cells.spice").read_text()
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
+    assert "offset_mv" in figures, result.stdout + result.stderr
+    assert float(figures["offset_mv"]) == pytest.approx(OFFSET_V * 1e3, rel=0.01)
+    _, outp, outn = offset.operating_point(run / "transistors_op.dat", "outp", "outn")
+    assert abs(outp - outn) > 100 * OFFSET_V
+    # under a sine the model's offset follows the transistors' within the row's 0.1 mV
+    for source in ("transistors", "model"):
+        print(f"model test: offset under signal, {source} {figures[f'qs_offset_mv_{source}']} mV, "
+              f"with the bench's own planted on top {figures[f'qs_planted_offset_mv_{source}']} mV", file=sys.stderr)
+    assert abs(float(figures["qs_offset_mv_transistors"])) > 0.1 * OFFSET_V * 1e3
+    assert float(figures["qs_offset_nominal_err_mv"]) < 0.1
+    # the bench plants the same polarity again: twice the offset in its second run
+    assert float(figures["qs_planted_offset_mv_transistors"]) == pytest.approx(
+        2 * float(figures["qs_offset_mv_transistors"]), rel=0.1)

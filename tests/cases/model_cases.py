@@ -30,9 +30,49 @@ SLEW_FROM_V = 0.6
 SLEW_TO_V = -0.6
 SLEW_START_S = 1e-6
 
-# leak
+# leak: conductance at 1 Hz, and the stack's I-V with the same slope at zero
 LEAK_S = 1.3e-10
 LEAK_COUPLING_F = 0.5e-15
+LEAK_VCM_V = 0.6
+LEAK_ISAT_GATE_A = 6.8e-12
+LEAK_VSLOPE_V = 0.026
+LEAK_ISAT_OUT_A = 6.9e-12
+LEAK_VTRANS_V = LEAK_ISAT_GATE_A * LEAK_ISAT_OUT_A / ((LEAK_ISAT_GATE_A + LEAK_ISAT_OUT_A) * LEAK_S)
+LEAK_GATES_V = (0.6, 0.55, 0.65)
+
+# overload: both outputs clipped from 100 to 150.1 us, then back with time constants of
+# 0.2 and 0.3 us from 0.3 V and -0.25 V away, to a difference 6 mV below the one before
+OVERLOAD_S = (100e-6, 150.1e-6)
+OVERLOAD_TAU_S = (0.2e-6, 0.3e-6)
+OVERLOAD_STEP_V = (0.3, -0.25)
+OVERLOAD_SHIFT_V = -6e-3
+OVERLOAD_RECOVERY_S = max(tau * math.log(abs(step) / 10e-3) for tau, step in zip(OVERLOAD_TAU_S, OVERLOAD_STEP_V))
+
+# quasi-static tables: the model's figures less the transistors' are largest at
+# 0.6 Vpp for the offset, at 1.2 Vpp on gn for the shift and at 0.3 Vpp, 100 Hz, for the THD
+QS_VPP = (0.3, 0.6, 1.2)
+QS_OFFSET_MV = (-0.002, -0.003, -0.002)
+QS_SHIFT_MV = (2.0, 3.0, 3.4)
+QS_THD1K_DBC = (-68.5, -66.6, -69.5)
+QS_OFFSET_ERR_MV = 0.05
+QS_SHIFT_ERR_MV = 0.4
+QS_THD_ERR_DB = -0.7
+
+
+def qs_columns(model):
+    offset = numpy.array(QS_OFFSET_MV)
+    shift_gp = numpy.array(QS_SHIFT_MV)
+    shift_gn = numpy.array(QS_SHIFT_MV)
+    thd1k = numpy.array(QS_THD1K_DBC)
+    thd100 = thd1k + 20
+    if model:
+        offset = offset + numpy.array([0.0, QS_OFFSET_ERR_MV, -0.01])
+        shift_gp = shift_gp + numpy.array([0.1, -0.2, 0.3])
+        shift_gn = shift_gn + numpy.array([0.1, -0.2, QS_SHIFT_ERR_MV])
+        thd1k = thd1k + numpy.array([0.1, 0.3, 0.2])
+        thd100 = thd100 + numpy.array([QS_THD_ERR_DB, 0.3, 0.2])
+    return [numpy.array(QS_VPP), offset, shift_gp, shift_gn, thd1k, thd100]
+
 
 # gate network at code 3
 NETWORK_CODE = 3
@@ -90,6 +130,39 @@ def leak_current(frequency, conductance=LEAK_S):
     return -(conductance + 2j * math.pi * frequency * LEAK_COUPLING_F) * numpy.ones_like(frequency, dtype=complex)
 
 
+def stack(gate, out, isat_gate, vslope, isat_out, vtrans):
+    # gate and out against vcm; the series form of two weak-inversion pairs
+    u = (gate - out) / (2 * vtrans)
+    isg = isat_gate * numpy.exp(gate / vslope)
+    t = numpy.tanh(u)
+    return 2 * t / ((1 + t) / isg + (1 - t) / isat_out)
+
+
+def leak_iv_columns():
+    vo = numpy.round(numpy.arange(0.3, 0.9 + 1e-9, 0.01), 6)
+    columns = [vo]
+    for gate in LEAK_GATES_V:
+        columns.append(stack(gate - LEAK_VCM_V, vo - LEAK_VCM_V, LEAK_ISAT_GATE_A, LEAK_VSLOPE_V, LEAK_ISAT_OUT_A,
+                             LEAK_VTRANS_V))
+    return columns
+
+
+def overload_columns():
+    start, release = OVERLOAD_S
+    time = numpy.concatenate([numpy.arange(0, 90e-6, 10e-6), numpy.arange(90e-6, 100e-6, 2e-6),
+                              numpy.linspace(100e-6, 150e-6, 6), release + numpy.arange(0, 2e-6, 0.025e-6),
+                              numpy.arange(155e-6, 300e-6 + 1e-9, 10e-6)])
+    outp = numpy.full_like(time, 0.6)
+    outn = numpy.full_like(time, 0.6)
+    clipped = (time > start) & (time < release)
+    outp[clipped], outn[clipped] = 1.19, 0.01
+    after = time >= release
+    finals = (0.6 + OVERLOAD_SHIFT_V / 2, 0.6 - OVERLOAD_SHIFT_V / 2)
+    for values, final, tau, step in zip((outp, outn), finals, OVERLOAD_TAU_S, OVERLOAD_STEP_V):
+        values[after] = final + step * numpy.exp(-(time[after] - release) / tau)
+    return [time, outp, outn]
+
+
 def network_columns(frequency, code=NETWORK_CODE):
     s = 2j * math.pi * frequency
     units = 2**code
@@ -129,6 +202,12 @@ def all_cases():
 
     low = decade_sweep(0.01, 100.0, 5)
     cases["leak_ac.dat"] = table(["frequency", "ig"], [low, leak_current(low)])
+
+    cases["leak_iv.dat"] = table(["v-sweep", "imid", "ilow", "ihigh"], leak_iv_columns())
+    cases["overload_model.dat"] = table(["time", "outp", "outn"], overload_columns())
+    names = ["vpp", "offset_mv", "shift_gp_mv", "shift_gn_mv", "thd1k_dbc", "thd100_dbc"]
+    cases["qs_amps_transistors.dat"] = table(names, qs_columns(model=False))
+    cases["qs_amps_model.dat"] = table(names, qs_columns(model=True))
 
     network = decade_sweep(1e4, 1e7, 10)
     cases["network_ac.dat"] = table(["frequency", "itop", "iin", "icm", "ifb"], network_columns(network))
