@@ -64,22 +64,52 @@ xcu cu 0 cap_cmim w=25.8u l=25.8u
 .control
 save v(outp) v(outn) v(gd) v(gc) v(x1.xc.gp) v(x1.xc.gn) lgp#branch lgn#branch vcu#branch
 
+* two tries, the second at half the steps
+* A sweep point that fails to converge restarts from a fresh operating point, which may fall
+* back to a transient that leaves the 1e12 H holds open and the circuit in another state. The
+* checks below catch that state.
+let tries = 0
+let found = 0
+while found eq 0
+let tries = tries + 1
+if tries gt 2
+  echo "qstatic: no try passed its checks, no figure"
+  quit 1
+end
+if tries eq 1
+  set stepc = 10m
+  set stept = 2.5m
+  set ppuv = 400
+else
+  set stepc = 2.5m
+  set stept = 1.25m
+  set ppuv = 800
+  echo "qstatic: second try, steps $stepc and $stept"
+end
+alter vfb = 1
+alter vsw = 0
+alter vlo = 0
+alter vhi = 0
+
 * crossing: the loop closed through vd
 * A fresh operating point at the full loop gain failed for one slow_cold sample, and one
 * that falls back to a transient leaves the 1e12 H holds open. So the loop gain rises from 1
 * to 100 in a dc sweep of vfb, each point starting from the last, and the last point must
 * have held gates and balanced outputs. The solver's tolerance on a 0.6 V node is about
 * 60 uV; a fallback leaves the gates tens of millivolts off their hold.
-dc vfb 10m 1 10m
+dc vfb 10m 1 $stepc
 let last = length(v(gd)) - 1
 set lastv = "$&last"
 let vd0 = v(gd)[$lastv]
 let apart = abs(v(outp)[$lastv] - v(outn)[$lastv])
 let slip = abs(v(gd)[$lastv] - v(x1.xc.gp)[$lastv] + v(x1.xc.gn)[$lastv])
+set good = 1
 if apart gt 1m or slip gt 100u
-  echo "qstatic: with the loop closed the outputs sit $&apart V apart and the gates $&slip V off their hold, no figure"
-  quit 1
+  echo "qstatic: with the loop closed the outputs sit $&apart V apart and the gates $&slip V off their hold"
+  set good = 0
 end
+
+if $good eq 1
 set vd0v = "$&vd0"
 let ilp0 = -lgp#branch[$lastv]
 let iln0 = -lgn#branch[$lastv]
@@ -140,22 +170,37 @@ alter vlo = $dlov
 alter vhi = $dhiv
 alter vfb = 0
 alter vsw = $vd0v
-dc vt -2 65 2.5m
-let slip = vecmax(abs(v(gd) - v(x1.xc.gp) + v(x1.xc.gn)))
+dc vt -2 65 $stept
+* The path's first point is a fresh operating point, and a fallback there leaves it off its
+* hold; the next point, solved from it, holds again, and vt 0 checks the state below.
+let slipall = abs(v(gd) - v(x1.xc.gp) + v(x1.xc.gn))
+let nlast = length(slipall) - 1
+set nlastv = "$&nlast"
+let slip = vecmax(slipall[1,$nlastv])
 if slip gt 100u
-  echo "qstatic: on the path the gates sit up to $&slip V off their hold, no figure"
-  quit 1
+  echo "qstatic: on the path the gates sit up to $&slip V off their hold"
+  set good = 0
+end
 end
 
 * the path at vt 0 against the crossing, the same point solved apart
 * A path in a wrong state gave hold currents 3 pA off.
-let dilp = abs(-lgp#branch[800] - ($ilp0v))
-let diln = abs(-lgn#branch[800] - ($iln0v))
+if $good eq 1
+let at0 = 2 * $ppuv
+set at0v = "$&at0"
+let dilp = abs(-lgp#branch[$at0v] - ($ilp0v))
+let diln = abs(-lgn#branch[$at0v] - ($iln0v))
 echo "qstatic: path at the crossing against the crossing's own solution: $&dilp A and $&diln A"
 if dilp gt 50f or diln gt 50f
-  echo "qstatic: the path's hold currents are off the crossing's, no figure"
-  quit 1
+  echo "qstatic: the path's hold currents are off the crossing's"
+  set good = 0
 end
+end
+if $good eq 1
+  let found = 1
+end
+end
+
 * each half into a plot of its own, for wrdata's single scale
 set path = $curplot
 let vdall = v(gd)
@@ -168,8 +213,8 @@ set wr_vecnames
 let k = 0
 foreach level 0.5 0.5125 0.525 0.5375 0.55 0.5625 0.575 0.5875 0.6 0.6125 0.625 0.6375 0.65
   foreach half 1 3
-    let first = 400 * (5 * k + $half + 2)
-    let last = first + 400
+    let first = $ppuv * (5 * k + $half + 2)
+    let last = first + $ppuv
     set firstv = "$&first"
     set lastv = "$&last"
     setplot new

@@ -358,7 +358,7 @@ I-V; see Offset and distortion under a sustained signal):
      - qstatic
    * - output offset under that sine, 100 samples, within 30 mV
      - at least 97 of 100
-     - POP_FIGURE (unmet)
+     - 47 of 100 (unmet)
      - slow_cold
      - extracted core, quasi-static
      - qsmc
@@ -392,7 +392,7 @@ The drawn cells are judged alone in the same CI run (``signoff run signoff/core.
      - open-loop unity-gain frequency with 4.1 pF a side, 12.5 MHz at slow_hot (at least
        10.2 MHz)
    * - qfg_leak, one a side
-     - 745 um2
+     - 770 um2
      - clean
      - match
      - largest stack current over a 0.3 to 0.9 V swing, 8.34 pA at fast_hot (at most 50 pA)
@@ -441,9 +441,31 @@ THD from the leak rises as 1/f below 1 kHz: at 100 Hz it is about 20 dB worse th
 If your signal band reaches below a few hundred hertz at full scale, the leak, not the OTA,
 sets the distortion there.
 
-The output offset under a sustained full-scale signal is the input offset times 7 to 10 (the
+The output offset under a sustained full-scale signal is the input offset times 6 to 11 (the
 analysis in the Design notes), plus the mismatch of the two stacks' saturation currents.
-POP_TEXT
+Without signal the offset reaches the output unmultiplied.
+
+.. list-table::
+   :header-rows: 1
+
+   * - slow_cold, 100 mismatch samples, 18 dB
+     - without signal
+     - 1.2 Vpp at 1 kHz, leak settled
+   * - output offset, sigma
+     - 1.34 mV
+     - 49.0 mV
+   * - samples within 30 mV
+     - 99 of 99
+     - 47 of 100 (limit at least 97)
+   * - leak's THD at 1 kHz, worst of 0.3 to 1.2 Vpp
+     -
+     - above -60 dBc in 13 of 99, worst -58.4 dBc
+
+The figures are from qsmc (quasi-static, extracted core) on the commit that adds them; sample 65
+gave no figure, because its operating points fail, and is counted outside the 30 mV. The row is
+unmet and stays open. If your ADC reads a DC level, or your signal stays at full scale for more
+than about 100 ms, take the output offset under signal as up to about 110 mV (the worst
+sample), or remove it in the digital domain from a reading with the signal present.
 
 Noise
 -----
@@ -654,7 +676,8 @@ is the detector's designed behaviour (Design notes, Reset edge population).
        transient: startup settles in 24 us and the leak biases settle within 1.1 mV (Design
        notes, Corner crossings).
    * - output offset under a sustained signal
-     - Under a full-scale 1 kHz sine at 18 dB, POP_SHORT at slow_cold once the leak has
-       settled, against at least 97 of 100. The stacks' saturation currents mismatch by 20 %
-       (sigma); larger leak devices meet the row but leave the leak biases unsettled at the
-       reset's release (Design notes, QFG gate node under a sustained signal).
+     - Under a full-scale 1 kHz sine at 18 dB, 47 of 100 mismatch samples keep the output
+       offset within 30 mV at slow_cold once the leak has settled, against at least 97 of
+       100. The stacks' saturation currents mismatch by 20 % (sigma); larger leak devices met
+       the row in the 18 samples run but left the leak biases unsettled at the reset's
+       release (Design notes, QFG gate node under a sustained signal).

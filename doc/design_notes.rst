@@ -471,7 +471,9 @@ DC only, at vgc + vd/2 and vgc - vd/2, and closes the loop through vd to find th
 crossing. One dc sweep then walks 13 gate levels from 0.5 to 0.65 V and, at each, sweeps vd out
 from the crossing until the outputs are 0.8 V apart (or at 98 % of where they rail), one way
 and then the other. Each point of the sweep starts from the last, because fresh solutions
-failed for some slow_cold samples (Design failures). The hold currents are the stacks' and the
+failed for some slow_cold samples (Design failures). A sample whose path fails the bench's own
+checks (gates off their hold, or hold currents at the crossing off the crossing's own
+solution) runs once more at half the steps, and gives no figure if that fails too. The hold currents are the stacks' and the
 gates' net DC currents at each output level, with the sample's mismatch.
 measure/quasistatic.py interpolates them, averages them over an output sine, and solves for
 the gates' common mode and the outputs' DC level at which both averages are zero, at seven
@@ -538,7 +540,10 @@ bench unless the line says otherwise. Attempt 1 is the design.
      - result
    * - 1
      - stack 0.15/20 um, bias diodes 16 fingers of 0.15/2 um, hv sinks 4/2 um
-     - POP_A1
+     - 47 of 100 samples within 30 mV, sigma 49.0 mV under signal against 1.34 mV without
+       (99 samples; sample 65 gave no figure, its operating points fail); the worst
+       sample's gate shift 24.8 mV, and 13 of the 99 have the leak's THD at 1 kHz above
+       -60 dBc (worst -58.4 dBc)
    * - 2
      - gate-side pair 0.3/40 um, vbo diode 32 fingers of 0.15/4 um, thin-oxide sinks 2/20 um
      - 15 of 17 samples within 30 mV (sigma about 21 mV); the stack reached 16.6 pA, which
@@ -609,13 +614,13 @@ section (the quasi-static column from the qsmc runs of the same samples).
      - quasi-static (qstatic, 18 dB)
    * - THD at 0.6 Vpp (dBc)
      - -42.73
-     - QS_FH_06
+     - -42.66
    * - THD at 1.2 Vpp (dBc)
      - -44.57
-     - QS_FH_12
+     - -44.56
 
 The quasi-static bench reads the offset within 1 mV and the gates within 1 mV of the long
-transient, and the leak's THD at 100 Hz within QS_FH_DIFF dB. The leak's THD does not depend on
+transient, and the leak's THD at 100 Hz within 0.1 dB. The leak's THD does not depend on
 the code, since Cf is one unit at every code; the transient's THD at 1 kHz adds the OTA's own
 distortion to the leak's. Each offset still moved by about 0.1 mV in the last 10 ms; with a
 time constant near 65 ms, that puts it within about 0.7 mV of its final value.

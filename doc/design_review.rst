@@ -48,7 +48,8 @@ Findings of the first review
        delay; the detectors re-arm phase A whenever an input drops.
      - startup; supply_trip; make robust runs 1 ms and 10 us ramps, a late ibias, a late vcm,
        a dip to 58 % and an overload at each corner (Design notes, Reset edge population). At
-       fast_hot the dip stays above the falling trip, listed in signoff/pending
+       fast_hot the dip stays above the falling trip, the detector's designed behaviour
+       (Design notes, Reset edge population)
    * - R5
      - A low-resistance feedback reset switch leaves 5 to 31 deg of phase margin in phase B.
      - serious
@@ -360,7 +361,11 @@ is given). The last column says what the design or its benches now do.
        mc18 samples give an offset sigma of 2.23 mV right after the reset, about 21 mV from
        the OTA alone against an allowance of 13.8 mV.
      - serious
-     - R1_ANSWER
+     - Confirmed, and the row is unmet: qsmc at slow_cold gives 47 of 100 samples within
+       30 mV, sigma 49.0 mV under signal against 1.34 mV without, with an offset gain of 6
+       to 11 over the corners (Design notes). Three attempts with larger devices are
+       recorded; the one that met the offset left the leak biases unsettled at the reset's
+       release. qfg_offset_signal stays in signoff/pending.
    * - R2
      - With the well on vcm the gate-side current follows (g - vcm) / UT, not n UT (n of
        0.94 to 1.01 from its own bench); the note's n = 1.3 got the sign of the shift wrong at

@@ -144,6 +144,18 @@ A path that started from a fallback
    50 fA (they agreed within 0.07 fA for the first two samples, one of which still fell back
    at its first point). That sample then gives -52.5 mV.
 
+Fallbacks in the middle of a sweep
+   With the path in place, 8 of 100 slow_cold samples gave no figure. In each, a sweep point
+   that did not converge restarted from a fresh operating point, and ngspice fell back to a
+   transient one. In the two samples inspected point by point (10 and 18) that was the
+   path's first point: it sat off its hold, the next point held again, and the first point
+   carries no figure. In sample 9 the fallback left a state whose hold currents at the
+   crossing were 3.4 pA off. A larger itl2 (200) with finer crossing steps changed which of
+   the first 18 samples failed, not how many. Fix: the slip check starts at the path's
+   second point, and a sample that fails its checks runs once more at half the steps. Then
+   99 of 100 give figures; sample 9 needs the second try, and in sample 65 the transient
+   fallback itself stops (timestep too small) at both.
+
 Two states on the rail
    One slow_cold sample gave a first sweep point 19 mV off the second, on the rail, and the
    quasi-static script refused the block as not monotonic. Fix: the sweeps stop where the
@@ -159,7 +171,7 @@ The gate drop read low
 
 Output offset under a sustained signal (open)
    At steady state under a full-scale 1 kHz sine at 18 dB, the output offset of the 0.15/20 um
-   stack has a sigma near 49 mV at slow_cold, against 0.55 mV without signal. The two
+   stack has a sigma of 49.0 mV at slow_cold, against 1.34 mV without signal (qsmc, 100 samples). The two
    saturation currents of each stack differ by 20 % (sigma, the difference between the two
    cells), and the output moves by pi A / 4 per unit of that imbalance. Larger devices fix
    the offset (attempt 6, Design notes, QFG gate node under a sustained signal), but their
