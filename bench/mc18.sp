@@ -21,9 +21,9 @@ vrst rst 0 {0 + 0}
 
 .control
 save v(sp) v(sn) v(outp) v(outn) v(x1.xc.rsf) v(x1.xc.rsv)
-* A 50 ns step limit: with 100 ns, 2 of the first 26 slow_cold samples stopped at the reset
-* release (Design failures, Reset).
-tran 0.2u 200u 0 0.05u uic
+* A 20 ns step limit: with 100 ns, and with 50 ns on the redrawn leak cell, slow_cold samples
+* stopped at the reset release (Design failures, Reset).
+tran 0.2u 200u 0 0.02u uic
 
 * offset is held from the reset release, so the reset must be open first
 meas tran rsf_end find v(x1.xc.rsf) at=95u
@@ -31,7 +31,7 @@ meas tran rsv_end find v(x1.xc.rsv) at=95u
 if rsf_end gt 0.1 or rsv_end gt 0.1
   echo "mc18: reset still closed at 95 us, no figure"
 else
-  * uniform grid; the 50 ns limit can leave two steps that print with one time
+  * uniform grid; the step limit can leave two steps that print with one time
   let outp = v(outp)
   let outn = v(outn)
   let out = v(outp) - v(outn)

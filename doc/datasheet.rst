@@ -507,6 +507,10 @@ targets run in the clean clone of commit d7ec763 after its CI run.
    * - start-up under a full-scale sine (doc/startup.png)
      - ``make startup``
      - bench startup at slow_cold: extracted core
+   * - THD with the leak settled, against frequency and amplitude (doc/thd_frequency.png)
+     - ``make thdfreq``
+     - model bench and thd12 at tt: the model with the parameters of the same run, the
+       transistors' quasi-static figures (qstatic) and thd12 at 10 kHz, extracted core
    * - layout of ota and qfg_leak (doc/layout_ota.png, doc/layout_qfg_leak.png)
      - ``make plots``
      - the drawn cells from layout/ota.py and layout/qfg_leak.py
@@ -524,8 +528,18 @@ investigated.
 
 .. image:: model_sweep.png
 
-The model has no leak or output-stage distortion inside its swing, so its THD below clipping
-is the simulator's floor. Use the transistor figures for THD at full scale.
+The sweep runs at 10 kHz, where the model's leak adds little distortion, and the model has no
+output-stage distortion inside its swing. Use the transistor figures for THD at full scale,
+and the next picture for THD below 10 kHz.
+
+.. image:: thd_frequency.png
+
+With the leak settled, its distortion falls about 20 dB a decade: at tt and 1.2 Vpp, the
+model gives -49.5 dBc at 100 Hz and -69.5 dBc at 1 kHz, within 0.2 dB of the transistors'
+quasi-static figures at every amplitude from 0.3 to 1.2 Vpp (``make thdfreq`` in the clean
+clone of commit CICOMMIT). At 10 kHz the transistors' thd12 (-78.8 dBc) is set by the OTA, not
+the leak. The worst corner for the leak is fast_hot (Offset and distortion under a sustained
+signal).
 
 .. image:: model_step.png
 
@@ -580,6 +594,11 @@ ibias is a 50 kohm load, and the model has no reset, no noise and no supply curr
      - output-side saturation current, and the stack's transition voltage; with isat_gate
        they set the high-pass corner
      - the same run
+   * - slope_gate, slope_out, vsat
+     - 1/V, 1/V, V
+     - each saturation current's rise per volt of |g - o| from vsat (0.3 V), where
+       isat_gate and isat_out are taken; they set the offset gain at full scale
+     - the same run, at 0.15 V across the stack
    * - ig, gig, gdm
      - A, S, S
      - gate's own DC current at vcm, its rise with both gates and with one gate against the
@@ -617,8 +636,10 @@ The same bench runs the transistors (bench/qstatic.sp) and the model (model/qsta
 quasi-static fixture and compares them under a sustained sine from 0.3 to 1.2 Vpp: THD at
 100 Hz and 1 kHz within 1 dB (row model_thd_leak), the gates' DC shift within 1 mV
 (model_gate_shift), and the output offset within 0.1 mV, as built and with 1 mV planted at the
-OTA input of both (model_offset_signal). Row model_overload compares the recovery after a
-50 us overload within 1 us. ngspice only warns about a parameter that a model card does not
+OTA input of both (model_offset_signal). That last row is missed: with the plant, the model's
+offset under signal runs up to 2 % under the transistors', 0.110 mV at fast_hot (Design notes,
+Offset under signal, model against transistors). Row model_overload compares the recovery
+after a 50 us overload within 1 us. ngspice only warns about a parameter that a model card does not
 have; the bench fails on that warning, so a misspelt parameter stops it.
 
 Gain decode

@@ -840,7 +840,9 @@ extracted and mc18 had its 50 ns step limit, gave 0 stops in 224 runs: every rob
 every corner released with both outputs within 11.5 mV of vcm (the 4x overload at fast_hot
 ended farthest), and 100 of 100 mc18 samples finished with the reset open at slow_cold and at
 slow_hot. It took 20.7 minutes on six ngspice processes. With mc18's earlier 100 ns limit, 2 of
-the first 26 slow_cold samples had stopped (Design failures, Reset).
+the first 26 slow_cold samples had stopped (Design failures, Reset). On the redrawn leak cell,
+3 of 100 slow_cold samples stopped again at 50 ns, and mc18 now runs at 20 ns; make robust was
+not run again on the redrawn cell.
 
 Noise of the poly resistors
 ---------------------------
@@ -1226,7 +1228,8 @@ Per side, with the n side the mirror image, the model solves::
                      i_stack = t / (1 / (isat_gate (e^w + e^r)) + 1 / (isat_out (1 + e^(2u))))
                      w = (v_gp - v_vcm) / vslope_gate,  r = (v_outn - v_vcm) / vtrans,
                      u = (v_gp - v_outn) / (2 vtrans): saturates at isat_gate e^w toward the
-                     output and at isat_out toward the gate
+                     output and at isat_out toward the gate, each times
+                     1 + slope (|v_gp - v_outn| - vsat), vsat = 0.3 V
    gate:             i(gp -> vss)  = cp d(v_gp)/dt + ig + gig (v_gcm - v_vcm) + gdm (v_gp - v_gn) / 2
    OTA, differential:
      vd      = v_gp - v_gn + vos
@@ -1262,13 +1265,14 @@ its own ngspice deck under model/, and the fits are in measure/modelfit.py.
      - V/s
      - OTA in inverting unity gain, 1.2 V differential step (slew.sp)
      - mean slope from 20 to 80 % of the output step
-   * - isat_gate, vslope_gate, isat_out, vtrans
-     - A, V, A, V
+   * - isat_gate, vslope_gate, isat_out, vtrans, slope_gate, slope_out
+     - A, V, A, V, 1/V, 1/V
      - three leak cells on their replica bias, gate sides at vcm and 50 mV either side,
        output side swept (leak.sp)
-     - saturation currents toward the output and toward the gate, the gate-side current's
-       slope with the gate level, and the transition voltage that gives the measured
-       conductance at 1 Hz
+     - saturation currents toward the output and toward the gate at 0.3 V across the stack,
+       the gate-side current's slope with the gate level, each saturation current's rise
+       per volt from the stack's current at 0.15 V across it, and the transition voltage
+       that gives the measured conductance at 1 Hz
    * - ig, gig, gdm, vocm, acm
      - A, S, S, V, V/V
      - gates held at vcm and 50 mV below, vos apart (gate.sp), and the OTA run
@@ -1293,8 +1297,8 @@ The bench then runs the transistors (transistors.sp, the gain and bw18 fixture t
 bench/acfix.sp) and the model (closed_loop.sp, the same drive and load through
 bench/acdrive.sp) on the same frequency points, and prints err_db, the largest magnitude
 difference from 100 Hz to 1 MHz. It honours ``--at code=N`` (default code 3). The figures below
-are from ``signoff sim signoff/tahr_gain.toml model --corner CORNER`` on commit 12ccca3, one
-corner at a time on one core.
+are from ``signoff sim signoff/tahr_gain.toml model --corner CORNER`` on the tree of commit MODELCOMMIT,
+the four corners at once, each on one core.
 
 .. list-table::
    :header-rows: 1
@@ -1316,29 +1320,69 @@ corner at a time on one core.
      - 18.99
    * - p2_mhz, second pole (MHz)
      - 20.97
-     - 36.35
-     - 19.58
+     - 36.34
+     - 19.57
      - 14.74
    * - slew_v_per_us, differential (V/us)
      - 12.17
      - 11.67
      - 11.17
      - 12.73
-   * - gleak_ns, leak conductance (nS)
+   * - gleak_ns, leak conductance at 1 Hz (nS)
      - 0.130
      - 0.179
      - 0.088
-     - 0.129
+     - 0.128
+   * - isat_gate_pa (pA)
+     - 6.77
+     - 7.24
+     - 5.41
+     - 8.00
+   * - vslope_gate_mv (mV)
+     - 26.2
+     - 20.5
+     - 31.2
+     - 31.7
+   * - isat_out_pa (pA)
+     - 6.91
+     - 7.43
+     - 5.67
+     - 8.27
+   * - vtrans_mv (mV)
+     - 26.2
+     - 20.3
+     - 31.4
+     - 31.3
+   * - slope_gate_pct_per_v (%/V)
+     - -2.9
+     - -0.3
+     - -5.2
+     - +1.3
+   * - slope_out_pct_per_v (%/V)
+     - +3.8
+     - +8.2
+     - +10.4
+     - +9.1
+   * - leak_fit_pct, stack I-V fit error (%)
+     - 1.7
+     - 4.1
+     - 0.8
+     - 1.3
+   * - ig_pa, gate current at vcm (pA)
+     - +2.22
+     - +1.01
+     - -1.62
+     - -0.02
    * - cu_pf, unit capacitor (pF)
-     - 1.003
-     - 1.103
+     - 1.002
+     - 1.102
      - 1.103
      - 0.903
    * - cp_ff, gate parasitic (fF)
-     - 129.0
-     - 132.3
-     - 129.6
-     - 128.2
+     - 112.3
+     - 116.1
+     - 113.3
+     - 110.5
    * - ron_kohm, switch of one unit (kohm)
      - 2.38
      - 6.91
@@ -1350,25 +1394,78 @@ corner at a time on one core.
      - 0.989, 0.224
      - 1.077, 0.117
    * - offset_mv, without mismatch (mV)
-     - -0.0002
      - 0.0000
-     - -0.0002
-     - 0.0003
+     - 0.0000
+     - 0.0000
+     - 0.0000
    * - err_db, model against transistors (dB)
-     - 0.0059
-     - 0.0183
-     - 0.0052
-     - 0.0138
-   * - run time of the command (s)
-     - 5.4
-     - 5.9
-     - 5.3
-     - 5.1
+     - 0.0016
+     - 0.0147
+     - 0.0070
+     - 0.0093
+   * - qs_thd_err_db, THD under a sustained sine (dB)
+     - 0.068
+     - 0.121
+     - 0.031
+     - 0.073
+   * - qs_shift_err_mv, gate shift (mV)
+     - 0.139
+     - 0.098
+     - 0.451
+     - 0.067
+   * - qs_offset_err_mv, offset under signal, 1 mV planted (mV)
+     - 0.023
+     - 0.097
+     - 0.108
+     - 0.110
+   * - recover_err_us, overload recovery (us)
+     - 0.197
+     - 0.167
+     - 0.213
+     - 0.192
 
-The largest differences lie at 1 MHz, except at slow_hot (45 kHz, where the model's gain at
-mid-band is 0.005 dB high). At tt, ``make bode`` gives 0.0055 to 0.0059 dB at codes 0 to 3.
-Above 10 MHz the transistors' response falls more slowly than the model's, which has two
-poles only.
+Each command took about 150 s, most of it in the two quasi-static runs of the transistors.
+
+On commit 12ccca3, before the leak became a saturating I-V, the largest differences lay at
+1 MHz, except at slow_hot (45 kHz, where the model's gain at mid-band was 0.005 dB high), and
+``make bode`` gave 0.0055 to 0.0059 dB at tt at codes 0 to 3; neither was run again. Above
+10 MHz the transistors' response falls more slowly than the model's, which has two poles only.
+
+Offset under signal, model against transistors
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Row model_offset_signal holds the model's output offset under a sustained sine within 0.1 mV
+of the transistors', as built and with 1 mV planted at the OTA input of both. As built the
+two agree within 0.001 mV at every corner. With the plant, the transistors give 7 to 9 mV at
+1.2 Vpp; the model runs 1 to 2 % under them from 0.3 to 1.05 Vpp at slow_cold, slow_hot and
+fast_hot, and the row is missed there. It stays in signoff/pending with the best figure of
+three attempts, each a model bench run at the four corners:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 40
+
+   * - attempt
+     - model of the stack
+     - qs_offset_err_mv, worst
+   * - 1
+     - each saturation current flat from 0.3 V across the stack (CI run of commit f7befba)
+     - 0.157 at fast_hot (0.121 at slow_hot, 0.069 at slow_cold, 0.045 at tt); the model
+       rose to 2 % over the transistors at 1.2 Vpp, where their saturated currents still
+       rise with the swing
+   * - 2 (kept)
+     - each saturation current rising linearly with |g - o|, its slope fitted at 0.15 V
+       across the stack (the table above)
+     - 0.110 at fast_hot, 0.108 at slow_hot, 0.097 at slow_cold, 0.023 at tt
+   * - 3
+     - the slopes fitted from 0.3 to 0.45 V across the stack, past the transition
+     - 0.394 at slow_hot; at fast_hot the gate-side current rises 7.8 times per volt past
+       0.3 V, and the fit refused it
+
+The remaining difference is a shortfall of 1 to 2 % in the model's offset gain at every
+amplitude, already 0.7 % without signal. The gate shift, the THD and the offset as built
+meet their rows at every corner. Take the model's offset under signal as within 2 % of the
+transistors'.
 
 Model records
 ~~~~~~~~~~~~~

@@ -245,8 +245,8 @@ NaN at reset edges at slow_cold
    show a NaN in every node, so a device evaluation returns NaN; the node that the message
    names is the first node of the netlist and says nothing about the cause. KLU, rshunt,
    cshunt and a looser reltol did not remove it. The reset was rebuilt so that no edge is
-   resolved in one time step (Reset, below), and the mismatch run takes a 50 ns step limit
-   (Reset, Stops return on the extracted core).
+   resolved in one time step (Reset, below), and the mismatch run takes a 20 ns step limit
+   (Reset, Stops return on the extracted core, and on the redrawn leak cell).
 
 OTA gain-bandwidth
 ------------------
@@ -334,6 +334,12 @@ Stops return on the extracted core
    with a step limit of 50 ns or 20 ns; sample 15 finished with trapezoidal integration or
    50 ns. Fix: mc18 runs with a 50 ns step limit, and the whole population was run again on
    the extracted core (Reset edge population in the design notes).
+
+Stops return on the redrawn leak cell
+   In the CI run of commit f7befba, with qfg_leak redrawn, 3 of 100 mc18 samples at
+   slow_cold stopped with "Timestep too small" at 30.5 to 33.5 us, near the reset release
+   (samples 9, 15 and 79). Each of the three decks finished with a 20 ns step limit, and each
+   with trapezoidal integration. Fix: mc18 runs with a 20 ns step limit.
 
 Mismatch sample refused for a time that did not rise
    In the CI run after the 50 ns limit, sample 54 of mc18 at slow_cold finished, but its data

@@ -165,13 +165,17 @@ def leak_conductance(frequency, current, at_hz=1.0, path="input"):
     return conductance
 
 
-def stack_current(gate, out, isat_gate, vslope, isat_out, vtrans):
+def stack_current(gate, out, isat_gate, vslope, isat_out, vtrans, slope_gate=0.0, slope_out=0.0,
+                  vsat=LEAK_SWING_V):
     """Leak stack current from g to o, gate and out against vcm, as in model/tahr_gain.va:
-    t / (1 / (isat_gate (e^w + e^r)) + 1 / (isat_out (1 + e^(2u)))), u = (g - o) / (2 vtrans),
-    t = tanh(u), w = gate / vslope, r = out / vtrans."""
+    t / (1 / (isg (e^w + e^r)) + 1 / (iso (1 + e^(2u)))), u = (g - o) / (2 vtrans),
+    t = tanh(u), w = gate / vslope, r = out / vtrans, isg = isat_gate (1 + slope_gate (g - o - vsat)),
+    iso = isat_out (1 + slope_out (o - g - vsat))."""
     gate = numpy.asarray(gate, dtype=float)
     out = numpy.asarray(out, dtype=float)
     u = (gate - out) / (2 * vtrans)
+    isat_gate = isat_gate * (1 + slope_gate * (gate - out - vsat))
+    isat_out = isat_out * (1 + slope_out * (out - gate - vsat))
 
     # exponents bounded as in the model
     def bounded(x):
@@ -204,18 +208,47 @@ def leak_saturation(vo, imid, ilow, ihigh, vcm, step=LEAK_GATE_STEP_V, swing=LEA
     return isat_gate, vslope, isat_out
 
 
-def leak_transition(isat_gate, isat_out, conductance):
+def leak_transition(isat_gate, isat_out, conductance, slope_gate=0.0, slope_out=0.0, vsat=LEAK_SWING_V):
     """Transition voltage that gives the stack its measured slope at zero."""
-    return isat_gate * isat_out / ((isat_gate + isat_out) * conductance)
+    isg = isat_gate * (1 - slope_gate * vsat)
+    iso = isat_out * (1 - slope_out * vsat)
+    return isg * iso / ((isg + iso) * conductance)
 
 
-def leak_fit_error(vo, currents, gates, vcm, isat_gate, vslope, isat_out, vtrans):
+LEAK_SLOPE_RANGE = (-0.3, 0.5)
+
+
+def leak_slopes(vo, imid, vcm, isat_gate, vslope, isat_out, conductance, swing=LEAK_SWING_V, path="input"):
+    """(slope_gate, slope_out, vtrans): each saturation current's rise per volt of |g - o|,
+    from the stack current with the gate at vcm at o = vcm -/+ swing / 2 against the fitted
+    stack there, and the transition voltage that keeps the slope at zero. Three rounds, since
+    vtrans and the slopes move each other a little."""
+    half = swing / 2
+    past = half - swing
+    measured = (float(numpy.interp(vcm - half, vo, imid)), float(numpy.interp(vcm + half, vo, imid)))
+    slope_gate = slope_out = 0.0
+    for _ in range(3):
+        vtrans = leak_transition(isat_gate, isat_out, conductance, slope_gate, slope_out, swing)
+        model = (float(stack_current(0.0, -half, isat_gate, vslope, isat_out, vtrans, slope_gate, slope_out, swing)),
+                 float(stack_current(0.0, half, isat_gate, vslope, isat_out, vtrans, slope_gate, slope_out, swing)))
+        # the model's current there scales as 1 + slope past
+        slope_gate = (measured[0] / model[0] * (1 + slope_gate * past) - 1) / past
+        slope_out = (measured[1] / model[1] * (1 + slope_out * past) - 1) / past
+    for name, value in (("gate-side", slope_gate), ("output-side", slope_out)):
+        if not LEAK_SLOPE_RANGE[0] < value < LEAK_SLOPE_RANGE[1]:
+            raise DataError(f"{path}: {name} saturation slope {value:.3g} per volt, outside {LEAK_SLOPE_RANGE}")
+    vtrans = leak_transition(isat_gate, isat_out, conductance, slope_gate, slope_out, swing)
+    return slope_gate, slope_out, vtrans
+
+
+def leak_fit_error(vo, currents, gates, vcm, isat_gate, vslope, isat_out, vtrans, slope_gate=0.0, slope_out=0.0):
     """Largest difference between the stack's fitted and measured currents, over the
     largest measured current, over every gate level."""
     worst = 0.0
     scale = 0.0
     for gate, current in zip(gates, currents):
-        error = stack_current(gate - vcm, vo - vcm, isat_gate, vslope, isat_out, vtrans) - current
+        error = stack_current(gate - vcm, vo - vcm, isat_gate, vslope, isat_out, vtrans, slope_gate,
+                              slope_out) - current
         worst = max(worst, float(numpy.max(numpy.abs(error))))
         scale = max(scale, float(numpy.max(numpy.abs(current))))
     return worst / scale
@@ -254,7 +287,8 @@ QUASI_STATIC_POINTS = 720
 QUASI_STATIC_HARMONICS = range(3, 10, 2)
 
 
-def quasi_static(amplitude, isat_gate, vslope, isat_out, vtrans, ig, cf, frequency, gig=0.0, vocm=0.0, acm=0.0):
+def quasi_static(amplitude, isat_gate, vslope, isat_out, vtrans, ig, cf, frequency, gig=0.0, vocm=0.0, acm=0.0,
+                 slope_gate=0.0, slope_out=0.0):
     """(gate shift against vcm, THD in dBc) of a QFG gate whose opposite output swings
     vcm + vocm + acm shift - amplitude sin(wt), the gate held at vcm + shift by the loop:
     the shift makes the stack's mean current carry the gate's own current ig + gig shift,
@@ -265,7 +299,8 @@ def quasi_static(amplitude, isat_gate, vslope, isat_out, vtrans, ig, cf, frequen
     swing = amplitude * numpy.sin(phase)
 
     def current(shift):
-        return stack_current(shift, vocm + acm * shift - swing, isat_gate, vslope, isat_out, vtrans)
+        return stack_current(shift, vocm + acm * shift - swing, isat_gate, vslope, isat_out, vtrans, slope_gate,
+                             slope_out)
 
     def mean(shift):
         return float(numpy.mean(current(shift))) + ig + gig * shift

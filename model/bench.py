@@ -251,13 +251,16 @@ def run(folder, header, netlist, code, vdd):
     table = modelfit.read_sweep(folder / "leak_iv.dat", ["imid", "ilow", "ihigh"])
     currents = [table.column(name) for name in ("imid", "ilow", "ihigh")]
     isat_gate, vslope_gate, isat_out = modelfit.leak_saturation(table.scale, *currents, VCM_V, path=table.path)
-    vtrans = modelfit.leak_transition(isat_gate, isat_out, gleak)
+    slope_gate, slope_out, vtrans = modelfit.leak_slopes(table.scale, currents[0], VCM_V, isat_gate, vslope_gate,
+                                                         isat_out, gleak, path=table.path)
     fit = modelfit.leak_fit_error(table.scale, currents, LEAK_GATES_V, VCM_V, isat_gate, vslope_gate, isat_out,
-                                  vtrans)
+                                  vtrans, slope_gate, slope_out)
     figure("isat_gate_pa", isat_gate * 1e12)
     figure("vslope_gate_mv", vslope_gate * 1e3)
     figure("isat_out_pa", isat_out * 1e12)
     figure("vtrans_mv", vtrans * 1e3)
+    figure("slope_gate_pct_per_v", slope_gate * 100)
+    figure("slope_out_pct_per_v", slope_out * 100)
     figure("leak_fit_pct", 100 * fit)
 
     # gate network
@@ -311,6 +314,7 @@ def run(folder, header, netlist, code, vdd):
     parameters = {
         "cu": cu, "cp": cp, "ron": ron,
         "isat_gate": isat_gate, "vslope_gate": vslope_gate, "isat_out": isat_out, "vtrans": vtrans,
+        "slope_gate": slope_gate, "slope_out": slope_out, "vsat": modelfit.LEAK_SWING_V,
         "ig": ig, "gig": gig, "gdm": gdm,
         "a0": a0, "gbw": gbw, "fp2": fp2, "sr": slew, "vos": vos, "vocm": vocm, "acm": acm,
         "headroom_high": vdd - vout_high, "headroom_low": vout_low,

@@ -26,6 +26,9 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss, gp, gn
     parameter real vslope_gate = 0.026 from (0:inf);    // gate-side current: gate rise per e-fold, V
     parameter real isat_out = 7e-12 from (0:inf);       // output-side saturation current, A
     parameter real vtrans = 0.026 from (0:inf);         // transition voltage of the stack, V
+    parameter real slope_gate = 0 from [-0.3:0.5];      // gate-side saturation current's rise past vsat, 1/V
+    parameter real slope_out = 0 from [-0.3:0.5];       // output-side likewise, 1/V
+    parameter real vsat = 0.3 from (0:inf);             // |g - o| where isat_gate and isat_out hold, V
     parameter real ig = 0 from (-inf:inf);              // DC current out of each gate at vcm, A
     parameter real gig = 0 from (-inf:inf);             // its rise with both gates above vcm, S
     parameter real gdm = 0 from (-inf:inf);             // its rise with one gate above their mean, S
@@ -93,6 +96,8 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss, gp, gn
     //   i = t / (1 / (isat_gate (e^w + e^r)) + 1 / (isat_out (1 + e^(2u)))),  r = (o - vcm) / vtrans
     // which is the same where vslope_gate equals vtrans, as in weak inversion, and stays finite
     // and monotonic in g when the gate is far below vcm.
+    // Each saturation current rises linearly with |g - o|, by slope_gate or slope_out per volt
+    // from vsat: the pairs' drain-induced rise, which holds the offset gain at full scale.
     analog function real stack;
         input t, gate_terms, out_terms, is_gate, is_out;
         real t, gate_terms, out_terms, is_gate, is_out;
@@ -141,10 +146,12 @@ module tahr_gain(inp, inn, outp, outn, vcm, ibias, g1, g0, rst, vdd, vss, gp, gn
         rn = V(outp, vcm) / vtrans;
         I(gp, outn) <+ cu * ddt(V(gp, outn))
             + stack(tanh(up), boundexp(wp, expmax) + boundexp(rp, expmax), 1 + boundexp(2 * up, expmax),
-                    isat_gate, isat_out);
+                    isat_gate * (1 + slope_gate * (V(gp, outn) - vsat)),
+                    isat_out * (1 + slope_out * (V(outn, gp) - vsat)));
         I(gn, outp) <+ cu * ddt(V(gn, outp))
             + stack(tanh(un), boundexp(wn, expmax) + boundexp(rn, expmax), 1 + boundexp(2 * un, expmax),
-                    isat_gate, isat_out);
+                    isat_gate * (1 + slope_gate * (V(gn, outp) - vsat)),
+                    isat_out * (1 + slope_out * (V(outp, gn) - vsat)));
 
         // gate parasitics and gate current
         // linear in the gates' common mode and difference

@@ -43,7 +43,8 @@ SETTLE_PERIODS = (8, 400)
 # gate level left to move, drift over the record times tau over the record
 SETTLED_V = 0.5e-3
 
-PARAMETERS = ("cu", "isat_gate", "vslope_gate", "isat_out", "vtrans", "ig", "gig", "vocm", "acm", "vos")
+PARAMETERS = ("cu", "isat_gate", "vslope_gate", "isat_out", "vtrans", "slope_gate", "slope_out", "ig", "gig", "vocm",
+              "acm", "vos")
 
 
 def progress(text):
@@ -96,7 +97,8 @@ def quasi_static(parameters, amplitude, frequency):
     return modelfit.quasi_static(amplitude, parameters["isat_gate"], parameters["vslope_gate"],
                                  parameters["isat_out"], parameters["vtrans"], parameters["ig"],
                                  parameters["cu"], frequency, gig=parameters["gig"], vocm=parameters["vocm"],
-                                 acm=parameters["acm"])
+                                 acm=parameters["acm"], slope_gate=parameters["slope_gate"],
+                                 slope_out=parameters["slope_out"])
 
 
 def point(folder, parameters, frequency, vpp):

@@ -276,6 +276,27 @@ def test_leak_fit_error_sees_a_wrong_transition():
     assert fit > 0.05
 
 
+def test_leak_slopes_recover_a_known_stack():
+    # saturation currents that rise 4 % and 9 % per volt past 0.3 V, vtrans 30 mV
+    print("leak slopes: a stack with slopes of 0.04 and 0.09 per volt")
+    vo = numpy.linspace(0.1, 1.1, 101)
+    isat_gate, vslope, isat_out, vtrans, slope_gate, slope_out = 6.8e-12, 0.026, 6.9e-12, 0.03, 0.04, 0.09
+    currents = [modelfit.stack_current(gate - 0.6, vo - 0.6, isat_gate, vslope, isat_out, vtrans, slope_gate,
+                                       slope_out) for gate in case.LEAK_GATES_V]
+    isg0, iso0 = isat_gate * (1 - slope_gate * 0.3), isat_out * (1 - slope_out * 0.3)
+    conductance = isg0 * iso0 / ((isg0 + iso0) * vtrans)
+    fitted = modelfit.leak_saturation(vo, *currents, 0.6)
+    found = modelfit.leak_slopes(vo, currents[0], 0.6, *fitted, conductance)
+    # the gate-side pair's own slope moves the fitted vslope by 0.1 %, and the slopes by 2 %
+    assert found == pytest.approx((slope_gate, slope_out, vtrans), rel=0.02)
+    flat = modelfit.leak_slopes(vo, modelfit.stack_current(0.0, vo - 0.6, isat_gate, vslope, isat_out, vtrans),
+                                0.6, isat_gate, vslope, isat_out,
+                                isat_gate * isat_out / ((isat_gate + isat_out) * vtrans))
+    assert flat == pytest.approx((0.0, 0.0, vtrans), abs=1e-6)
+    with pytest.raises(DataError, match="outside"):
+        modelfit.leak_slopes(vo, 2 * currents[0], 0.6, *fitted, conductance)
+
+
 def test_leak_saturation_refusals():
     vo, (imid, ilow, ihigh) = leak_iv()
     with pytest.raises(DataError, match="does not cover"):
