@@ -1297,7 +1297,7 @@ The bench then runs the transistors (transistors.sp, the gain and bw18 fixture t
 bench/acfix.sp) and the model (closed_loop.sp, the same drive and load through
 bench/acdrive.sp) on the same frequency points, and prints err_db, the largest magnitude
 difference from 100 Hz to 1 MHz. It honours ``--at code=N`` (default code 3). The figures below
-are from ``signoff sim signoff/tahr_gain.toml model --corner CORNER`` on the tree of commit MODELCOMMIT,
+are from ``signoff sim signoff/tahr_gain.toml model --corner CORNER`` on the tree of commit 95028c9,
 the four corners at once, each on one core.
 
 .. list-table::
