@@ -35,10 +35,11 @@ build: deps
 # drawn core, one script a cell
 layout: $(CELLS_DRAWN:%=build/gds/%.gds)
 
+# a TMPDIR a cell: the kit's PCell library writes and removes a file of fixed name there
 build/gds/%.gds: layout/%.py
-	@mkdir -p build/gds
+	@mkdir -p build/gds build/tmp/$*
 	@echo "layout: drawing $*"
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
+	TMPDIR=$(abspath build/tmp/$*) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/$*.py -rd out=$@
 
 # own measure of LU.b and the wide-line space, beside the kit's DRC
 # and the leak cell's well junctions in the netlist against its GDS

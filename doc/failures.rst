@@ -281,6 +281,15 @@ TopVia1 cuts too close
    Two TopVia1 cuts 0.38 um apart failed TV1.b (0.42 um). Fix: cuts 0.48 um apart, with the
    Metal5 pad widened to keep 0.1 um of enclosure.
 
+Two layout builds raced on one temporary file
+   In the CI run of commit 5f1a02e, the planted Miller fault's build stopped in layout/ota.py
+   with "No such file or directory: '/tmp/bondpad_code_pre.py'", so the fault was not
+   caught. signoff builds the faults side by side, and the kit's PCell library writes its
+   preprocessed code to that fixed name in the temporary folder and removes it after the
+   import, so one KLayout run removed the other's file. The first CI run on the redrawn leak
+   cell did not meet it. Fix: the Makefile gives each cell's KLayout run a TMPDIR of its own
+   under build/tmp.
+
 Reset
 -----
 
