@@ -138,8 +138,8 @@ Reset and start-up
 ------------------
 
 The reset runs by itself at power-up and after a supply dip, and you can start it at any time
-with rst. It holds the gates at vcm while the supply is below its detector level (0.76 to 0.93
-V on a 1 ms ramp over the corners, trip in the CI run of commit d7ec763), the bias or vcm is
+with rst. It holds the gates at vcm while the supply is below its detector level (0.75 to 0.93
+V on a 1 ms ramp over the corners, trip in the CI run of commit a8b88e0), the bias or vcm is
 absent, its delay runs or rst is high (phase A). It then ties each gate to its own output
 through a weak switch for about 10 us (phase B), so the OTA settles at its quasi-floating-gate
 operating point, and it releases. A full-scale sine on the inputs from the first instant does
@@ -153,7 +153,8 @@ Performance
 -----------
 
 Every figure below is from the whole CI run (``.ci/run``, which runs ``make check``) in a clean
-clone of commit d7ec763, which ended in SIGNOFF PASS. That run simulated the ota and qfg_leak
+clone of commit a8b88e0, which ended in SIGNOFF OPEN: every row of the specification is met,
+and two of the project's own rows are not (marked unmet below). That run simulated the ota and qfg_leak
 cells from their extracted layout and every other block as a schematic, which is the source
 named "extracted core" in the table. The model row compares the model with those transistors,
 and the gain-decode rows come from Icarus and from the flow's routed layout. Worst is the worst
@@ -173,7 +174,7 @@ passives).
      - run
    * - gain error at 1 kHz, every code
      - +/- 0.3 dB
-     - -0.070 dB
+     - -0.065 dB
      - slow_hot, code 3
      - extracted core
      - gain
@@ -197,7 +198,7 @@ passives).
      - loopcm
    * - THD at 12 dB, 1.2 Vpp, 10 kHz
      - at most -60 dBc (stretch -70)
-     - -76.0 dBc
+     - -75.4 dBc
      - slow_cold
      - extracted core
      - thd12
@@ -209,7 +210,7 @@ passives).
      - mc18
    * - high-pass corner
      - at most 100 Hz
-     - 22.6 Hz
+     - 22.4 Hz
      - fast_hot
      - extracted core
      - hp
@@ -221,19 +222,19 @@ passives).
      - power
    * - input noise, 100 Hz to 1 MHz, 18 dB (an estimate, see Noise)
      - at most 40 uVrms (stretch)
-     - 36.8 uVrms
+     - 36.7 uVrms
      - slow_hot
      - extracted core
      - noise18
    * - whole-circuit gain error, codes switched with rst
      - at most 0.3 dB
-     - 0.052 dB
+     - 0.046 dB
      - tt
      - extracted core
      - func
    * - gain error of a 10 kHz sine at 18 dB through the ADC
      - +/- 0.3 dB
-     - -0.065 dB
+     - -0.060 dB
      - slow_hot
      - extracted core
      - tran18
@@ -245,7 +246,7 @@ passives).
      - startup
    * - model against transistors, 18 dB, 100 Hz to 1 MHz
      - at most 0.5 dB
-     - 0.018 dB
+     - 0.015 dB
      - slow_cold
      - model and extracted core
      - model
@@ -281,15 +282,9 @@ at the four corners from the same run unless the corner column names one.
      - corner
      - source
      - run
-   * - gate DC below its output
-     - at most 50 mV
-     - 24.9 mV
-     - slow_hot
-     - extracted core
-     - qfgdc
    * - leak current over a 0.3 to 0.9 V output swing
      - at most 50 pA
-     - 8.34 pA
+     - 8.28 pA
      - fast_hot
      - extracted core
      - qfgdc
@@ -307,19 +302,19 @@ at the four corners from the same run unless the corner column names one.
      - startlate
    * - recovery from overload after rst
      - at most 100 us
-     - 2.88 us
-     - slow_cold
+     - 3.72 us
+     - slow_hot
      - extracted core
      - overload
    * - leak bias at reset release against 3 ms later
      - at most 10 mV
-     - 2.49 mV
+     - 2.33 mV
      - fast_hot
      - extracted core
      - vboset
    * - THD at 12 dB, 1.2 Vpp, 1 kHz, leak settled
      - at most -60 dBc
-     - -64.8 dBc
+     - -64.9 dBc
      - fast_hot
      - extracted core
      - thd1k
@@ -330,9 +325,8 @@ at the four corners from the same run unless the corner column names one.
      - extracted core
      - trip
 
-Own rows on the gate node under a sustained signal, from ``signoff sim`` runs of the benches
-named on the commit that adds them (extracted core, quasi-static over the leak stacks' DC
-I-V; see Offset and distortion under a sustained signal):
+Own rows on the gate node under a sustained signal, from the same run (quasi-static over the
+leak stacks' DC I-V; see Offset and distortion under a sustained signal):
 
 .. list-table::
    :header-rows: 1
@@ -352,7 +346,7 @@ I-V; see Offset and distortion under a sustained signal):
      - qfgdc
    * - gate DC shift under a 1.2 Vpp, 1 kHz sine at 18 dB
      - at most 50 mV
-     - 5.92 mV
+     - 5.90 mV
      - slow_cold
      - extracted core, quasi-static
      - qstatic
@@ -370,7 +364,7 @@ I-V; see Offset and distortion under a sustained signal):
      - qstatic
    * - THD at 100 Hz, worst of 0.3 to 1.2 Vpp, leak settled (stretch)
      - at most -60 dBc
-     - -42.7 dBc
+     - -42.7 dBc (unmet, stretch)
      - fast_hot
      - extracted core, quasi-static
      - qstatic
@@ -395,7 +389,7 @@ The drawn cells are judged alone in the same CI run (``signoff run signoff/core.
      - 770 um2
      - clean
      - match
-     - largest stack current over a 0.3 to 0.9 V swing, 8.34 pA at fast_hot (at most 50 pA)
+     - largest stack current over a 0.3 to 0.9 V swing, 8.28 pA at fast_hot (at most 50 pA)
 
 Offset and distortion under a sustained signal
 ----------------------------------------------
@@ -470,9 +464,9 @@ sample), or remove it in the digital domain from a reading with the signal prese
 Noise
 -----
 
-The input-referred noise from 100 Hz to 1 MHz at 18 dB is 30.6 uVrms at tt, 26.6 uVrms at
-slow_cold, 36.8 uVrms at slow_hot and 35.0 uVrms at fast_hot (noise18 in the CI run of commit
-d7ec763, extracted core: a .noise analysis around the operating point with the source resistors
+The input-referred noise from 100 Hz to 1 MHz at 18 dB is 30.5 uVrms at tt, 26.6 uVrms at
+slow_cold, 36.7 uVrms at slow_hot and 34.9 uVrms at fast_hot (noise18 in the CI run of commit
+a8b88e0, extracted core: a .noise analysis around the operating point with the source resistors
 noiseless). ngspice has no periodic noise analysis, and its devices make no noise in a
 transient, so the figure is an estimate that leaves out the sampling: the charge injection of
 the reset switches, the kT/C of the ADC's sampling capacitor and the noise folded by its
@@ -482,7 +476,7 @@ Typical curves
 --------------
 
 Each picture is made by the make target beside it. The pictures in doc/ come from those
-targets run in the clean clone of commit d7ec763 after its CI run.
+targets run in the clean clone of commit a8b88e0 after its CI run.
 
 .. list-table::
    :header-rows: 1
@@ -520,10 +514,10 @@ targets run in the clean clone of commit d7ec763 after its CI run.
 .. image:: thd_amplitude.png
 
 On the transistors (thdamp at slow_cold from ``make thdsweep`` in the clean clone of commit
-d7ec763, extracted core), THD at 12 dB stays under -75 dBc up to full scale and rises to -68
-dBc at 1.5 Vpp and -45 dBc at 1.8 Vpp, where each output swings 0.45 V about vcm on a 1.08 V
-supply. Under 0.6 Vpp it rises again, because the harmonics there fall more slowly than the
-signal (13 uV at 0.15 Vpp against 24 uV at 0.6 Vpp). The cause of that floor was not
+a8b88e0, extracted core), THD at 12 dB is -82.0 dBc at 0.3 Vpp, -81.9 dBc at 0.6 Vpp and
+-75.4 dBc at full scale, and rises to -67.6 dBc at 1.5 Vpp and -45.2 dBc at 1.8 Vpp, where
+each output swings 0.45 V about vcm on a 1.08 V supply. At 0.15 Vpp it reads -71.2 dBc,
+because the harmonics there no longer fall with the signal. The cause of that floor was not
 investigated.
 
 .. image:: model_sweep.png
@@ -537,7 +531,7 @@ and the next picture for THD below 10 kHz.
 With the leak settled, its distortion falls about 20 dB a decade: at tt and 1.2 Vpp, the
 model gives -49.5 dBc at 100 Hz and -69.5 dBc at 1 kHz, within 0.2 dB of the transistors'
 quasi-static figures at every amplitude from 0.3 to 1.2 Vpp (``make thdfreq`` in the clean
-clone of commit CICOMMIT). At 10 kHz the transistors' thd12 (-78.8 dBc) is set by the OTA, not
+clone of commit a8b88e0). At 10 kHz the transistors' thd12 (-78.8 dBc) is set by the OTA, not
 the leak. The worst corner for the leak is fast_hot (Offset and distortion under a sustained
 signal).
 
@@ -545,9 +539,9 @@ signal).
 
 .. image:: startup.png
 
-In the startup run at slow_cold (extracted core, CI run of commit d7ec763) the reset releases
-32 us after the supply starts, and both outputs settle to their final waveform 23 us after the
-end of the 10 us ramp.
+In the startup run at slow_cold (extracted core, ``make startup`` in the clean clone of commit
+a8b88e0) the reset releases 32 us after the supply starts, and both outputs settle to their
+final waveform 23 us after the end of the 10 us ramp.
 
 .. image:: layout_ota.png
 
@@ -628,8 +622,8 @@ ibias is a 50 kohm load, and the model has no reset, no noise and no supply curr
 
 The model bench (row model_agreement, run model) takes every parameter from block runs at the
 same corner, runs the transistors and the model in the gain bench's fixture, and prints the
-largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In the CI run of commit d7ec763 it
-gave 0.0059 dB at tt, 0.0183 dB at slow_cold, 0.0052 dB at slow_hot and 0.0138 dB at fast_hot.
+largest magnitude difference at 18 dB from 100 Hz to 1 MHz. In the CI run of commit a8b88e0 it
+gave 0.0016 dB at tt, 0.0147 dB at slow_cold, 0.0070 dB at slow_hot and 0.0093 dB at fast_hot.
 The Design notes (Behavioural model) give every parameter at each corner.
 
 The same bench runs the transistors (bench/qstatic.sp) and the model (model/qstatic.sp) in the

@@ -51,53 +51,66 @@ bias and vcm.
 ## Results
 
 Every figure below is from the whole CI run, `.ci/run` with an empty HOME in a clean clone of
-commit d7ec763 (2026-12-25). It took 14 min 41 s on 8 cores and ended in SIGNOFF PASS for both
-configurations. The ota and qfg_leak cells are simulated from their extracted layout
-(capacitance only); the other blocks are schematics with estimated wire loads, so signoff
-labels each transistor row "on the schematic". The model row compares the Verilog-A model with
-those transistors, and the gain-decode rows come from Icarus and from the routed layout of the
-stock OpenROAD flow. Worst is the worst value
-over the corners that the row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot
-(ss, 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C).
+commit a8b88e0 (2026-12-25). It took 37 min 4 s on 8 cores and ended in SIGNOFF PASS for the
+drawn core and SIGNOFF OPEN for the whole circuit: every specification row is met, and the two
+own rows that are not stand in `signoff/pending`. The ota and qfg_leak cells are simulated from
+their extracted layout (capacitance only); the other blocks are schematics with estimated wire
+loads, so signoff labels each transistor row "on the schematic". The model rows compare the
+Verilog-A model with those transistors, and the gain-decode rows come from Icarus and from the
+routed layout of the stock OpenROAD flow. Worst is the worst value over the corners that the
+row names: tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V, 85 C) and
+fast_hot (ff, 1.32 V, 85 C).
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain error at 1 kHz, every code | +/- 0.3 dB | -0.070 dB | slow_hot, code 3 | met |
+| gain error at 1 kHz, every code | +/- 0.3 dB | -0.065 dB | slow_hot, code 3 | met |
 | -3 dB bandwidth at 18 dB | at least 1 MHz | 1.54 MHz | slow_hot | met |
 | phase margin at 0 dB | at least 55 deg | 83.8 deg | fast_hot | met |
-| THD at 12 dB, 1.2 Vpp, 10 kHz | at most -60 dBc (stretch -70) | -76.0 dBc | slow_cold | met, stretch met |
+| THD at 12 dB, 1.2 Vpp, 10 kHz | at most -60 dBc (stretch -70) | -75.4 dBc | slow_cold | met, stretch met |
 | mismatch yield at 18 dB, 100 samples | at least 0.97 | 100 of 100 pass | slow_cold | met |
-| high-pass corner | at most 100 Hz | 22.6 Hz | fast_hot | met |
+| high-pass corner | at most 100 Hz | 22.4 Hz | fast_hot | met |
 | supply power | at most 400 uW | 151 uW | tt | met |
-| input noise, 100 Hz to 1 MHz, 18 dB, from .noise | at most 40 uVrms (stretch) | 36.8 uVrms | slow_hot | met |
-| whole-circuit gain error, codes switched with rst | at most 0.3 dB | 0.052 dB | tt | met |
-| gain error of a 10 kHz sine at 18 dB through the ADC | +/- 0.3 dB | -0.065 dB | slow_hot | met |
+| input noise, 100 Hz to 1 MHz, 18 dB, from .noise | at most 40 uVrms (stretch) | 36.7 uVrms | slow_hot | met |
+| whole-circuit gain error, codes switched with rst | at most 0.3 dB | 0.046 dB | tt | met |
+| gain error of a 10 kHz sine at 18 dB through the ADC | +/- 0.3 dB | -0.060 dB | slow_hot | met |
 | common-mode phase margin | at least 45 deg | 63.9 deg | fast_hot | met |
 | start-up under a full-scale sine after a 10 us ramp, reset counted | at most 200 us | 23.0 us | slow_cold | met |
-| model against transistors at 18 dB, 100 Hz to 1 MHz | at most 0.5 dB | 0.018 dB | slow_cold | met |
+| model against transistors at 18 dB, 100 Hz to 1 MHz | at most 0.5 dB | 0.015 dB | slow_cold | met |
 | gain-decode logic bench failures (Icarus) | 0 | 0 | | met |
 | gain-decode setup slack, slow Liberty, 5 % derate, 50 MHz | at least 0 ns | 3.32 ns | | met |
 | gain-decode setup slack, fast Liberty, 5 % derate, 50 MHz | at least 0 ns | 3.72 ns | | met |
 | gain-decode routing, antenna and DRC violations | 0 | 0 | | met |
-| gate below its output (own row) | at most 50 mV | 24.9 mV | slow_hot | met |
-| leak current over a 0.3 to 0.9 V swing (own row) | at most 50 pA | 8.34 pA | fast_hot | met |
+| gate below its output, every junction on the gate, gmin 1e-15 (own row) | at most 50 mV | 25.4 mV | tt | met |
+| leak current over a 0.3 to 0.9 V swing (own row) | at most 50 pA | 8.28 pA | fast_hot | met |
 | phase margin in reset phase B (own row) | at least 45 deg | 77.7 deg | fast_hot | met |
 | start-up with vcm 100 us late (own row) | at most 200 us | 1.43 us | slow_cold | met |
-| recovery from overload after rst (own row) | at most 100 us | 2.88 us | slow_cold | met |
-| leak bias at reset release against 3 ms later (own row) | at most 10 mV | 2.49 mV | fast_hot | met |
-| THD at 12 dB, 1.2 Vpp, 1 kHz, leak settled (own row) | at most -60 dBc | -64.8 dBc | fast_hot | met |
+| recovery from overload after rst (own row) | at most 100 us | 3.72 us | slow_hot | met |
+| leak bias at reset release against 3 ms later (own row) | at most 10 mV | 2.33 mV | fast_hot | met |
+| THD at 12 dB, 1.2 Vpp, 1 kHz, leak settled (own row) | at most -60 dBc | -64.9 dBc | fast_hot | met |
+| gates' DC shift under a full-scale 1 kHz sine at 18 dB, quasi-static (own row) | at most 50 mV | 5.90 mV | slow_cold | met |
+| output offset under that sine, 100 samples, quasi-static (own row) | at least 97 within 30 mV | 47 of 100 | slow_cold | missed, pending |
+| leak THD at 1 kHz, worst of 0.3 to 1.2 Vpp, quasi-static (own row) | at most -60 dBc | -62.7 dBc | fast_hot | met |
+| leak THD at 100 Hz, worst of 0.3 to 1.2 Vpp, quasi-static (own stretch row) | at most -60 dBc | -42.7 dBc | fast_hot | missed (stretch) |
+| model against transistors: leak THD at 100 Hz and 1 kHz (own row) | at most 1 dB | 0.12 dB | slow_cold | met |
+| model against transistors: gates' DC shift (own row) | at most 1 mV | 0.45 mV | slow_hot | met |
+| model against transistors: offset under signal (own row) | at most 0.1 mV | 0.110 mV | fast_hot | missed, pending |
+| model against transistors: recovery after overload (own row) | at most 1 us | 0.21 us | slow_hot | met |
 | supply detector rising trip, 1 ms ramp (own row) | at most 0.95 V | 0.932 V | slow_cold | met |
+
+In the offset row, sample 65 gives no figure, because its operating points fail at both of the
+quasi-static bench's tries; signoff counts it as a run that gave no value, so the row reads
+"not measured" in its table, and the count of 47 is of the 100 samples.
 
 The drawn cells alone, from `signoff run signoff/core.toml` in the same run: zero DRC errors and
 an LVS match for both, the OTA's open-loop unity-gain frequency with 4.1 pF a side at least
-12.5 MHz (slow_hot, limit 10.2 MHz), and one leak cell's largest current 8.34 pA (fast_hot,
+12.5 MHz (slow_hot, limit 10.2 MHz), and one leak cell's largest current 8.28 pA (fast_hot,
 limit 50 pA). All four planted faults are caught: the shared leak bias (schematic and layout
 script, fails qfg_leak_current), the Miller capacitors drawn at a quarter (schematic and layout
 script, fails phase_margin_cm and moves the model bench's gbw_mhz and p2_mhz), the gate-side
 leak well tied to the output (layout, fails LVS) and section 2 left on during the reset (RTL,
-fails logic_bench). `signoff/pending` lists the two cases still open outside the rows: the
-corner crossing at ss, 1.32 V, -40 C, where the small-signal benches find no operating point,
-and a supply dip at fast_hot that stays above the detector's falling trip.
+fails logic_bench). `signoff/pending` lists what is still open: the two own rows above, with
+their three recorded attempts, and the corner crossing at ss, 1.32 V, -40 C, where the
+small-signal benches find no operating point.
 
 ## Running it
 
