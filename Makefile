@@ -7,7 +7,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CELLS_DRAWN := ota qfg_leak
 
-.PHONY: all deps build test layout rules signoff check func plots startup thdsweep step sweep bode thdfreq steady wells crossings robust logic flow clean
+.PHONY: all deps build test layout rules signoff check func plots startup thdsweep step sweep bode thdfreq steady wells crossings robust logic flow enload clean
 
 all: check
 
@@ -111,6 +111,11 @@ logic:
 # gain-decode flow: stock OpenROAD flow, slack at two corners, violations
 flow:
 	NUM_CORES=$(or $(NUM_CORES),2) bash flow/run.sh
+
+# enable loads of both capbanks at every corner, for flow/constraint.sdc
+enload: deps
+	signoff sim scripts/enload.toml enload --corner tt,slow_cold,slow_hot,fast_hot -j 2 \
+	  --out build/enload
 
 # model records at tt; each target first runs the model bench at tt for its parameters
 MODEL_RUN := build/model_tt/spec/model/tt

@@ -1051,7 +1051,7 @@ width to any shape beside it over a parallel run above the rule's run.
    * - LU.b, farthest N+ from a substrate tie (um)
      - at most 20
      - 4.10
-     - 3.80
+     - 4.34
    * - Metal1, space beside lines wider than 0.3 um, run above 1 um (um)
      - at least 0.22
      - 0.73
@@ -1059,18 +1059,50 @@ width to any shape beside it over a parallel run above the rule's run.
    * - Metal2, space beside lines wider than 0.39 um, run above 1 um (um)
      - at least 0.24
      - 0.50
-     - no neighbour within 0.96 um
+     - 0.66
    * - Metal3, space beside lines wider than 0.39 um, run above 1 um (um)
      - at least 0.24
      - 0.60
-     - no such line
+     - no shapes
    * - Metal4 and Metal5, the same
      - at least 0.24
      - no neighbour within 0.96 um
      - no such line
 
 Neither cell has a line wider than 10 um beside another shape, nor any TopMetal2. The figures
-are from the GDS that ``make layout`` wrote on the commit that adds this section.
+are from ``make rules`` on the GDS that ``make layout`` wrote on the commit that adds the
+tests below (qfg_leak as redrawn for the gate node).
+
+tests/test_layout_rules.py draws known-answer cases for each of the eleven wide-space rules the
+script checks (M1.e, M1.f, M2.e to M5.e, M2.f to M5.f, TM2.bR): a line one 5 nm grid step
+wider than the rule's width beside a run one step longer than its run, at the rule's space
+(met) and one step under it (missed), and a line exactly at the width or a run exactly at the
+run, which the rule does not count. The latch-up cases put N+ exactly at 20 um and one step
+beyond, and a p+ tie inside a well, which is no substrate tie. The tests take their rule
+values from a table of their own, checked against the kit's rule deck. Each edit below was
+made on a copy of measure/layout_rules.py while the tests were written, and failed the tests
+named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - edit of measure/layout_rules.py
+     - failing tests
+   * - width threshold doubled
+     - 22: met and missed cases of all eleven rules
+   * - run threshold doubled
+     - 22: met and missed cases of all eleven rules
+   * - substrate ties counted inside wells
+     - 2: the in-well tie cases
+   * - TopMetal2 space halved
+     - 1: TM2.bR missed case
+   * - 0.6 um space halved
+     - 5: M1.f to M5.f missed cases
+   * - Metal3 space halved
+     - 2: M3.e and M3.f missed cases
+
+The script counts a line as wide from 3 nm over the rule's width; the kit's deck counts it
+from 1 nm over. No line on the 5 nm grid falls between the two.
 
 Corner crossings
 ----------------
@@ -1170,10 +1202,13 @@ Gain decode
 rtl/gain_decode.sv holds the same function as the hand-written kit-cell netlist
 spice/gain_decode.sp, which every transistor row simulates. The logic bench (``make
 logic``) types out the SPICE netlist as Verilog of the kit's cell models at run time
-(scripts/spice2v.py) and checks the RTL and that netlist in Icarus. The flow (``make
-flow``) takes the RTL through the stock OpenROAD flow for ihp-sg13g2 and times and checks
-its final routed design. The figures below are from ``signoff sim signoff/tahr_gain.toml
-logic`` and ``signoff sim signoff/tahr_gain.toml flow`` on the commit that adds them.
+(scripts/spice2v.py) and checks the RTL and that netlist in Icarus; it exits non-zero when
+any check fails. The kit's Verilog models have no supply pins, so spice2v checks the rails
+itself: every cell's VDD must be on the subcircuit's vdd and its VSS on vss (``--power``
+and ``--ground``), and a netlist with a cell's supplies swapped, or vss on a VDD pin, is
+refused before the bench runs. The flow (``make flow``) takes the RTL through the stock
+OpenROAD flow for ihp-sg13g2 and times and checks its final routed design. The figures
+below are from ``make logic`` and ``make flow`` on the change that adds them.
 
 .. list-table::
    :header-rows: 1
@@ -1189,21 +1224,142 @@ logic`` and ``signoff sim signoff/tahr_gain.toml flow`` on the commit that adds 
    * - die, core (um)
      - 100 x 100, 60 x 60
    * - worst setup slack, slow Liberty (1.08 V, 125 C), 5 % derate (ns)
-     - 3.321 (g1 to en3)
+     - 2.7735 (g1 to en3)
    * - worst setup slack, fast Liberty (1.32 V, -40 C), 5 % derate (ns)
-     - 3.719 (g1 to en3)
-   * - violations: router DRC, antenna nets, kit KLayout DRC without density
-     - 0, 0, 0
+     - 3.4939 (g1 to en3)
+   * - worst hold slack, slow and fast Liberty (ns)
+     - 16.4547 and 16.1880 (rsf to en0)
+   * - pins over their slew or capacitance limit, both corners
+     - 0, 0
+   * - violations: router DRC, antenna nets, kit KLayout DRC without density, kit antenna deck
+     - 0, 0, 0, 0
    * - flow run time on 2 cores, DRC included (s)
-     - 58 to 71 over three runs
+     - 59 to 72 over twelve runs
 
 The constraint is a virtual 50 MHz clock with 8 ns of input and of output delay, so the
 decode has 4 ns; each corner is timed alone, with that corner's Liberty only and the
-RC extraction of the routed design (the platform's one set of RCX rules). Yosys maps the
-RTL to its own cells (NOR-based, with port buffers), not to the cells of the SPICE netlist;
-the logic bench ties both to the RTL. The stock flow does not stop on router violations
-left after its last iteration (seen with the router cut to one iteration), so the
-violation count reads the router's report and checks it against the route step's metrics.
+RC extraction of the routed design (the platform's one set of RCX rules). The same 8 ns
+budgets hold for the hold check, so its slack is the 16 ns of the two budgets plus the
+path. Yosys maps the RTL to its own cells (NOR-based, with port buffers), not to the cells
+of the SPICE netlist; the logic bench ties both to the RTL. The stock flow does not stop
+on router violations left after its last iteration (seen with the router cut to one
+iteration), so the violation count reads the router's report and checks it against the
+route step's metrics.
+
+flow/run.sh prints these lines for the sign-off tool:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - read from
+   * - slack_slow_ns, slack_fast_ns
+     - report_checks -path_delay max of flow/slack.tcl at each corner
+   * - hold_slack_slow_ns, hold_slack_fast_ns
+     - report_checks -path_delay min at each corner
+   * - slew_violations, cap_violations
+     - report_check_types -max_slew -max_capacitance -violators, both corners added
+   * - violations
+     - flow/violations.py: router report and metrics, kit DRC, kit antenna deck
+
+Each figure is read from its report and checked against the timer's own figure; a report
+without the line or section, or a disagreement, stops the script. The routed block's LVS
+is not run, and the script says so: the stock ``make lvs`` has no deck for ihp-sg13g2 (it
+writes "LVS not supported on this platform"), and the kit's LVS deck (run_lvs.py) on
+6_final.gds against the flow's CDL reports netlists that do not match, not yet looked into.
+
+The output loads in flow/constraint.sdc are the enable loads of both capacitor banks
+(``make enload``, bench/enload.sp): each en pin falls and rises in turn, and its load is
+the charge of the larger edge over vdd. Each pin drives one sg13g2_inv_1 and the gates of
+its section's input NMOS and vcm PMOS in each bank. spice/tahr_gain.sp holds no wire
+estimate on these nets, so the loads carry none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - switch gates a bank (NMOS, PMOS, um)
+     - tt (fF)
+     - largest, fast_hot (fF)
+     - set_load (pF)
+   * - en0
+     - 2/0.5, 4/0.5
+     - 35.7
+     - 40.3
+     - 0.041
+   * - en1
+     - 2/0.5, 4/0.5
+     - 35.8
+     - 40.4
+     - 0.041
+   * - en2
+     - 4/0.5, 8/0.5
+     - 64.3
+     - 73.0
+     - 0.073
+   * - en3
+     - 8/0.5, 16/0.5
+     - 121.8
+     - 138.0
+     - 0.138
+
+flow/config.mk departs from the platform's settings only in DIE_AREA and CORE_AREA
+(Design failures, Gain decode). Each other departure it held was tried by a run of
+flow/run.sh with that one setting left out (``FLOW_CONFIG``, ``FLOW_WORK``), with these
+enable loads, and removed. Every run below had no router, DRC or antenna violation and no
+pin over its slew or capacitance limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting left out
+     - setup slack, slow and fast (ns)
+     - hold slack, slow and fast (ns)
+     - note
+   * - none (the settings before this change)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     -
+   * - MAKE_TRACKS (own tracks at 0.48 by 0.42 um)
+     - 2.7745, 3.4951
+     - 16.4571, 16.1884
+     - stock tracks
+   * - FASTROUTE_TCL (layer adjustment 0.3)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     - stock 0.05
+   * - FILL_CELLS (no decap)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     - 247 decap_8 and 12 decap_4 placed; no M1.b
+   * - CORNERS (slow fast)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     - repair at typical
+   * - HOLD_SLACK_MARGIN (0.05 ns)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     -
+   * - PLACE_DENSITY (0.3)
+     - 2.7840, 3.4977
+     - 16.4564, 16.1882
+     - stock 0.65
+   * - USE_FILL (1)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     - no metal fill in the block
+   * - OR_SEED (1)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     -
+   * - SYNTH_HDL_FRONTEND (slang)
+     - 2.7815, 3.4977
+     - 16.4555, 16.1882
+     - Yosys's own reader
+   * - all of these together
+     - 2.7735, 3.4939
+     - 16.4547, 16.1880
+     - flow/config.mk as it is
 
 Behavioural model
 -----------------

@@ -265,8 +265,7 @@ Review of the signed-off design
 
 Once the whole specification had signed off, four reviewers read the netlists, layout, model
 and logic (G1 to G7), and one more read the plan for the gate node and power-down (A1 to A5).
-The table names what covers each finding now. Findings that belong to the power-down work
-are not covered yet, and the table says so.
+The table names what covers each finding now. A finding still open says so.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +302,10 @@ are not covered yet, and the table says so.
        model at 10.4 us against 0.29 us.
    * - G6
      - The layout-rule script's tests miss a factor of two.
-     - Not covered yet: taken with the power-down work.
+     - tests/test_layout_rules.py: known-answer cases one grid either side of each rule's
+       width, run and space, for every metal the script checks, and the latch-up distance
+       with ties in and out of a well. Each of the six edits of the finding, made on a copy of
+       measure/layout_rules.py, failed 1 to 22 of them (Design notes, Layout rule figures).
    * - G7
      - ``make func`` fails on a fresh clone.
      - Every target that simulates depends on ``layout``; both README commands run on a clean
@@ -320,7 +322,7 @@ are not covered yet, and the table says so.
        signal).
    * - A3
      - A switch cannot stop an ideal bias source.
-     - Not covered yet: taken with the power-down work.
+     - Not covered yet: open with the power-down issue.
    * - A4
      - The worst amplitude lies between the two named.
      - The quasi-static rows take the worst of seven amplitudes from 0.3 to 1.2 Vpp.
@@ -336,8 +338,20 @@ are not covered yet, and the table says so.
      - The model bench fails on ngspice's unrecognised parameter
        (test_misspelt_parameter_fails).
    * - minor
-     - Logic, OTA end dummies, model rows on the high-pass corner and second pole.
-     - Not covered yet: taken with the power-down work.
+     - The logic check compares functions but not rails; logic.sh exits 0 with failures;
+       the flow's overrides are not written up; the output load is below en3's 121 fF;
+       antenna, hold and slew figures are not read.
+     - spice2v.py refuses a cell whose VDD is not on vdd or whose VSS is not on vss
+       (tests/test_spice2v.py); logic.sh exits non-zero on any failed check; the tracks,
+       routing adjustment, fill and other overrides were removed after a run without each,
+       and the die and core areas kept with the run that needs them (Design notes, Gain
+       decode; Design failures, Gain decode); the loads come from bench/enload.sp
+       (``make enload``); the flow prints hold slack, slew and capacitance violations and
+       runs the kit's antenna deck; the routed block's LVS is not run, and run.sh says so.
+   * - minor
+     - Rows A and D of the OTA have no end dummies; the halves' routing is not mirrored;
+       nothing compares the model's high-pass corner or second pole with the transistors.
+     - Not covered yet: open with the power-down issue.
 
 Review of the gate-node design
 ------------------------------

@@ -365,7 +365,11 @@ These came from ``make flow`` (flow/run.sh) and the stock flow's logs under buil
 Power grid refused a 20 um core
    The first floorplan had a 20 um core in a 60 um die. The stock ihp-sg13g2 grid starts its
    TopMetal1 straps 13.6 um into the core and needs 40 um of strap width, so pdngen stopped
-   with PDN-0185. Fix: a 60 um core in a 100 um die, which keeps the stock grid unchanged.
+   with PDN-0185. Fix: a 60 um core in a 100 um die (DIE_AREA and CORE_AREA in
+   flow/config.mk), which keeps the stock grid unchanged. The run: without either setting
+   the floorplan stops at once ("No floorplan initialization method specified"); with the
+   stock way of sizing a core instead, CORE_UTILIZATION = 40, the die is 45.2 um and the
+   core 72.6 um2, and pdngen stops with PDN-0185 again (9.6 um of width for 40 um of straps).
 
 Density rules fail on the lone block
    The kit's DRC with its density rules found seven global density minima on the 100 um

@@ -1,14 +1,17 @@
 #!/usr/bin/env bash
 # Gain-decode flow
-#
-# The kit's density rules are left out of the KLayout DRC: they hold for the whole chip
+
+# The kit's density rules are left out of the KLayout DRC. They hold for the whole chip
 # after its fill, not for a 100 um block.
+# FLOW_CONFIG and FLOW_WORK take another configuration and work folder, for the runs that
+# try a departure from the stock settings (Design notes, Gain decode).
 set -euo pipefail
 cd "$(dirname "$0")/.."
 root=$PWD
 : "${FLOW_HOME:?FLOW_HOME is not set}" "${PDK_ROOT:?PDK_ROOT is not set}"
 
-work=$root/build/flow
+config=${FLOW_CONFIG:-$root/flow/config.mk}
+work=${FLOW_WORK:-$root/build/flow}
 platform=ihp-sg13g2
 design=gain_decode
 cores=${NUM_CORES:-2}
@@ -22,22 +25,24 @@ python=${PYTHON_EXE:-python3}
 fail() { echo "flow: $*" >&2; exit 1; }
 need() { [ -r "$1" ] || fail "$1 not found"; }
 
-# tools and inputs
+# check the tools and inputs
 for tool in make openroad yosys klayout iverilog vvp python3 "$python"; do
   command -v "$tool" >/dev/null || fail "$tool not found"
 done
 "$python" -c "import klayout.db" 2>/dev/null || fail "$python has no klayout module"
 need "$FLOW_HOME/Makefile"
 need "$drc_deck"
-orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work")
+need "$config"
+config=$(realpath "$config")
+orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" WORK_HOME="$work")
 
-# fresh work folder, so that no report of an earlier run is read
+# start a fresh work folder, so that no report of an earlier run is read
 rm -rf "$work"
 mkdir -p "$work"
 export TMPDIR=/tmp
 start=$SECONDS
 
-# the Liberty files that the flow repairs with, one corner each
+# find the Liberty files that the flow repairs with, one corner each
 declare -A liberty
 for corner in slow fast; do
   name=${corner^^}_LIB_FILES
@@ -49,7 +54,7 @@ for corner in slow fast; do
   liberty[$corner]=$1
 done
 
-# stock flow, stage by stage
+# run the stock flow, stage by stage
 for stage in synth floorplan place cts route finish; do
   echo "flow: $stage"
   "${orfs[@]}" NUM_CORES="$cores" "$stage" >"$work/$stage.log" 2>&1 \
@@ -62,10 +67,11 @@ done
 cells=$(grep -cE '^ +sg13g2_[a-z0-9_]+ [^ ]+ \(' "$results/6_final.v" || true)
 echo "flow: $cells cells in the routed netlist, fill and taps aside"
 
-# routed netlist on the logic bench
+# run the routed netlist on the logic bench
 echo "flow: logic bench on the routed netlist"
 python3 scripts/spice2v.py --spice spice/gain_decode.sp --subckt gain_decode \
   --cells "$kit/spice/sg13g2_stdcell.spice" --models "$kit/verilog/sg13g2_stdcell.v" \
+  --power vdd --ground vss \
   --module gain_decode_cells --out "$work/gain_decode_cells.v" || fail "cell netlist not written"
 iverilog -g2012 -s gain_decode_tb -DDESIGN_LABEL='"routed"' -o "$work/gates_tb.vvp" \
   tb/gain_decode_tb.sv "$results/6_final.v" "$work/gain_decode_cells.v" \
@@ -75,21 +81,34 @@ vvp -n "$work/gates_tb.vvp" >"$work/gates.log" || fail "routed netlist simulatio
 grep -qx 'failures = 0' "$work/gates.log" \
   || { grep FAIL "$work/gates.log" >&2 || true; fail "routed netlist fails the logic bench"; }
 
-# setup slack, one corner at a time
-declare -A slack
+# read one figure of a log, printed once as "name = value"
+figure() {
+  local name=$1 form=$2 log=$3 values
+  values=$(sed -n "s/^$name = \($form\)\$/\1/p" "$log")
+  [ "$(printf '%s\n' "$values" | grep -c .)" = 1 ] || fail "no single $name in $log"
+  printf '%s\n' "$values"
+}
+number='-\{0,1\}[0-9][0-9]*\.[0-9]*'
+count='[0-9][0-9]*'
+
+# time setup and hold slack, slew and capacitance limits, one corner at a time
+declare -A slack hold slew cap
 for corner in slow fast; do
   echo "flow: timing at the $corner corner, $(basename "${liberty[$corner]}")"
   SLACK_LIB=${liberty[$corner]} SLACK_ODB=$results/6_final.odb SLACK_SPEF=$results/6_final.spef \
   SLACK_SDC=$root/flow/constraint.sdc SLACK_REPORT=$work/timing_$corner.rpt \
     openroad -no_init -no_splash -exit flow/slack.tcl >"$work/timing_$corner.log" 2>&1 \
     || { tail -5 "$work/timing_$corner.log" >&2; fail "timing at $corner failed"; }
-  value=$(sed -n 's/^slack_ns = \([-0-9.]*\)$/\1/p' "$work/timing_$corner.log")
-  [ -n "$value" ] || fail "no slack in $work/timing_$corner.log"
-  slack[$corner]=$value
-  echo "flow: $corner worst setup slack $value ns"
+  log=$work/timing_$corner.log
+  slack[$corner]=$(figure slack_ns "$number" "$log")
+  hold[$corner]=$(figure hold_slack_ns "$number" "$log")
+  slew[$corner]=$(figure slew_violations "$count" "$log")
+  cap[$corner]=$(figure cap_violations "$count" "$log")
+  echo "flow: $corner worst setup slack ${slack[$corner]} ns, hold slack ${hold[$corner]} ns"
+  echo "flow: $corner pins over their limits: slew ${slew[$corner]}, capacitance ${cap[$corner]}"
 done
 
-# kit DRC on the final GDS, main and extra rules, no density
+# run the kit DRC on the final GDS, main and extra rules, no density
 echo "flow: KLayout DRC"
 "$python" flow/drc_gds.py "$results/6_final.gds" "$work/drc/$design.gds" --top "$design" \
   || fail "GDS for the DRC not written"
@@ -98,15 +117,32 @@ echo "flow: KLayout DRC"
 grep -q 'Total DRC Run time' "$work/drc.log" || { tail -5 "$work/drc.log" >&2; fail "KLayout DRC did not finish"; }
 need "$work/drc/${design}_${design}_full.lyrdb"
 
-# violations, then the figures
+# run the kit antenna deck on the same GDS, beside the router's own antenna check
+echo "flow: kit antenna deck"
+"$python" "$drc_deck" --path="$work/drc/$design.gds" --topcell="$design" \
+  --run_dir="$work/antenna" --mp=1 --antenna_only >"$work/antenna.log" 2>&1 || true
+grep -q 'Total DRC Run time' "$work/antenna.log" \
+  || { tail -5 "$work/antenna.log" >&2; fail "kit antenna deck did not finish"; }
+need "$work/antenna/${design}_${design}_antenna.lyrdb"
+
+# count the violations, then print the figures
 python3 flow/violations.py --route-drc "$reports/5_route_drc.rpt" \
   --route-metrics "$logs/5_2_route.json" --lyrdb "$work/drc/${design}_${design}_full.lyrdb" \
+  --antenna-lyrdb "$work/antenna/${design}_${design}_antenna.lyrdb" \
   >"$work/violations.log" || fail "violation count failed"
 grep '^violations:' "$work/violations.log"
-violations=$(sed -n 's/^violations = \([0-9]*\)$/\1/p' "$work/violations.log")
-[ -n "$violations" ] || fail "no violation count"
+violations=$(figure violations "$count" "$work/violations.log")
+
+# name the checks this flow does not make
+echo "flow: LVS of the routed block: not run. The stock flow's make lvs has no deck for" \
+  "ihp-sg13g2 (it writes 'LVS not supported on this platform'), and the kit's LVS deck" \
+  "does not yet match the routed GDS to the flow's CDL."
 
 echo "flow: finished in $((SECONDS - start)) s"
 echo "slack_slow_ns = ${slack[slow]}"
 echo "slack_fast_ns = ${slack[fast]}"
 echo "violations = $violations"
+echo "hold_slack_slow_ns = ${hold[slow]}"
+echo "hold_slack_fast_ns = ${hold[fast]}"
+echo "slew_violations = $((slew[slow] + slew[fast]))"
+echo "cap_violations = $((cap[slow] + cap[fast]))"

@@ -68,6 +68,8 @@ def main():
     parser.add_argument("--route-drc", required=True, help="router's -output_drc report")
     parser.add_argument("--route-metrics", required=True, help="route step's metrics (JSON)")
     parser.add_argument("--lyrdb", required=True, help="KLayout DRC report database")
+    parser.add_argument("--antenna-lyrdb", required=True,
+                        help="report database of the kit's antenna deck")
     args = parser.parse_args()
     try:
         routed = route_violations(args.route_drc)
@@ -76,14 +78,19 @@ def main():
             raise ReportError(f"router report lists {routed} violations, "
                               f"its metrics {reported}")
         rules = drc_markers(args.lyrdb)
+        antenna_rules = drc_markers(args.antenna_lyrdb)
     except ReportError as error:
         print(f"violations: {error}", file=sys.stderr)
         return 1
     drc = sum(rules.values())
-    print(f"violations: detailed routing {routed}, antenna nets {antenna}, KLayout DRC {drc}")
+    deck = sum(antenna_rules.values())
+    print(f"violations: detailed routing {routed}, antenna nets {antenna}, KLayout DRC {drc}, "
+          f"kit antenna deck {deck}")
     for rule, count in sorted(rules.items()):
         print(f"violations: rule {rule}: {count}")
-    print(f"violations = {routed + antenna + drc}")
+    for rule, count in sorted(antenna_rules.items()):
+        print(f"violations: antenna rule {rule}: {count}")
+    print(f"violations = {routed + antenna + drc + deck}")
     return 0
 
 

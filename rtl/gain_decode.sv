@@ -1,5 +1,6 @@
 // Gain-code decode
-// Thermometer enables for bank sections 2 to 4; section 1 is always on the input.
+
+// Thermometer enables for bank sections 2 to 4. Section 1 is always on the input.
 // During the reset (rsf high, phases A and B) every section parks on vcm.
 module gain_decode (
   input  logic g1,   // gain code, MSB

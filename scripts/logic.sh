@@ -20,9 +20,10 @@ mkdir -p "$out"
 echo "logic: cell netlist from spice/gain_decode.sp"
 python3 scripts/spice2v.py --spice spice/gain_decode.sp --subckt gain_decode \
   --cells "$kit/spice/sg13g2_stdcell.spice" --models "$kit/verilog/sg13g2_stdcell.v" \
+  --power vdd --ground vss \
   --module gain_decode_cells --out "$out/gain_decode_cells.v" || fail "netlist not written"
 
-# Icarus has no ifnone on edge paths; the kit's specify blocks give one note each
+# Icarus has no ifnone on edge paths, so the kit's specify blocks give one note each
 echo "logic: compiling with $(iverilog -V 2>/dev/null | head -1)"
 status=0
 iverilog -g2012 -s gain_decode_tb -o "$out/gain_decode_tb.vvp" \
@@ -38,3 +39,6 @@ vvp -n "$out/gain_decode_tb.vvp" | tee "$out/logic.log" || fail "simulation fail
 
 count=$(grep -c '^failures = [0-9][0-9]*$' "$out/logic.log" || true)
 [ "$count" = 1 ] || fail "the bench printed $count failure counts, expected 1"
+failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/logic.log")
+[ "$failures" = 0 ] || fail "$failures of the bench's checks failed"
+echo "logic: every check passed"

@@ -1,4 +1,5 @@
 # Picture of a drawn cell
+
 # Run by KLayout: klayout -zz -r scripts/plot_layout.py -rd gds=FILE -rd png=FILE [-rd width=800]
 import os
 import sys

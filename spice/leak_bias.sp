@@ -10,7 +10,7 @@ XP2 nbl p1 vdd vdd sg13_lv_pmos w=0.5u l=16u      ; 1/64, off-current under 10 p
 
 * nanoampere sinks
 * hv devices, because a thin-oxide NMOS at ff and 85 C conducts nanoamperes at zero drive
-XH1 nbl nbl vss vss sg13_hv_nmos w=4u l=2u ng=2   ; hv diode; each leak cell copies it
+XH1 nbl nbl vss vss sg13_hv_nmos w=4u l=2u ng=2   ; hv diode, each leak cell copies it
 XH2 vbl nbl vss vss sg13_hv_nmos w=4u l=2u ng=2   ; copy of XH1
 
 * gate-side bias, one diode drop below vcm

@@ -1,12 +1,13 @@
 * tahr-gain reset sequencer
-* The logic here is long-channel gates, not standard cells: every gate output carries a kit
+
+* The logic here is long-channel gates, not standard cells. Every gate output carries a kit
 * capacitor and slews in about 10 ns, and no loop regenerates faster than its capacitor.
 * A standard cell switching on a slow detector or timer node stopped the solver with a NaN
 * (see the design failures, Reset).
 .subckt reset rst vcm nb rsv rsvb rsf rsfb vdd vss
 
 * bias reference
-XMR  pd nb vss vss sg13_lv_nmos w=0.6u l=8u      ; ~0.4 uA; long l holds it within 3% over corners
+XMR  pd nb vss vss sg13_lv_nmos w=0.6u l=8u      ; ~0.4 uA, long l holds it within 3% over corners
 XMPD pd pd vdd vdd sg13_lv_pmos w=1u l=2u        ; mirror master, long l for matching
 XCPD pd vdd cap_cmim w=8u l=8u                   ; 0.1 pF: pd follows vdd while the bias is absent
 
@@ -14,7 +15,7 @@ XCPD pd vdd cap_cmim w=8u l=8u                   ; 0.1 pF: pd follows vdd while 
 * trips where vdd * R2 / (R1 + R2) reaches the vgs of XMNS at the pull-up current
 XRH  vdd dh vss rhigh w=0.5u l=5u b=3            ; hysteresis part of R1, shorted once vdd is good
 XR1  dh dx vss rhigh w=0.5u l=36u b=9            ; R1, ~1.1 Mohm
-XR2  dx vss vss rhigh w=0.5u l=40u b=9           ; R2, ~1.2 Mohm; ~0.5 uA through the divider at 1.2 V
+XR2  dx vss vss rhigh w=0.5u l=40u b=9           ; R2, ~1.2 Mohm, ~0.5 uA through the divider at 1.2 V
 XCX  dx vss cap_cmim w=8u l=8u                   ; 0.1 pF: 0.1 us with the divider, slows the hysteresis loop
 XMPS ys pd vdd vdd sg13_lv_pmos w=1u l=2u        ; pull-up, 1:1 of the reference
 XMNS ys dx vss vss sg13_lv_nmos w=0.5u l=10u     ; zero-TC near 10 uA per square: vgs 0.40 to 0.48 V over corners

@@ -1,4 +1,5 @@
 // Gain-decode bench
+
 // Every comparison is !==, so an X or Z output counts as a failure.
 // DESIGN_LABEL names the gain_decode under test when it is not the RTL.
 `timescale 1ns/10ps

@@ -9,9 +9,10 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def run(route_drc, metrics, lyrdb):
+def run(route_drc, metrics, lyrdb, antenna="drc_clean.lyrdb"):
     command = [sys.executable, "flow/violations.py", "--route-drc", str(CASES / route_drc),
-               "--route-metrics", str(CASES / metrics), "--lyrdb", str(CASES / lyrdb)]
+               "--route-metrics", str(CASES / metrics), "--lyrdb", str(CASES / lyrdb),
+               "--antenna-lyrdb", str(CASES / antenna)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
 
 
@@ -40,13 +41,21 @@ def test_clean():
 def test_router_report_of_a_real_run():
     total, text = count("route_drc_one.rpt", "route_metrics_one.json", "drc_clean.lyrdb")
     assert total == 1
-    assert "detailed routing 1, antenna nets 0, KLayout DRC 0" in text
+    assert "detailed routing 1, antenna nets 0, KLayout DRC 0, kit antenna deck 0" in text
 
 
 def test_every_source_adds():
-    total, text = count("route_drc_two.rpt", "route_metrics_two.json", "drc_three.lyrdb")
-    assert "detailed routing 2, antenna nets 1, KLayout DRC 3" in text
-    assert total == 6
+    total, text = count("route_drc_two.rpt", "route_metrics_two.json", "drc_three.lyrdb",
+                        "antenna_one.lyrdb")
+    assert "detailed routing 2, antenna nets 1, KLayout DRC 3, kit antenna deck 1" in text
+    assert total == 7
+
+
+def test_antenna_deck_by_rule():
+    total, text = count("route_drc_empty.rpt", "route_metrics_zero.json", "drc_clean.lyrdb",
+                        "antenna_one.lyrdb")
+    assert total == 1
+    assert "antenna rule Ant.b_Metal2: 1" in text
 
 
 def test_markers_by_rule():
@@ -77,6 +86,10 @@ def test_multiplicity_counts():
     (("route_drc_absent.rpt", "route_metrics_zero.json", "drc_clean.lyrdb"), "No such file"),
     (("route_drc_empty.rpt", "route_metrics_absent.json", "drc_clean.lyrdb"), "No such file"),
     (("route_drc_empty.rpt", "route_metrics_zero.json", "drc_absent.lyrdb"), "No such file"),
+    (("route_drc_empty.rpt", "route_metrics_zero.json", "drc_clean.lyrdb",
+      "drc_truncated.lyrdb"), "not a report database"),
+    (("route_drc_empty.rpt", "route_metrics_zero.json", "drc_clean.lyrdb",
+      "antenna_absent.lyrdb"), "No such file"),
 ])
 def test_refused(files, reason):
     refuse(*files, reason=reason)

@@ -11,18 +11,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
-def translate(tmp_path, spice, subckt="dec", cells=None, models=None):
+def translate(tmp_path, spice, subckt="dec", cells=None, models=None, power="vdd",
+              ground="vss"):
     out = tmp_path / "cells.v"
     command = [sys.executable, "scripts/spice2v.py", "--spice", str(spice), "--subckt", subckt,
                "--cells", str(cells or CASES / "cells_mini.spice"),
                "--models", str(models or CASES / "cells_mini.v"),
+               "--power", power, "--ground", ground,
                "--module", "dec_cells", "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     return result, out
 
 
-def refuse(tmp_path, case, reason, **files):
-    result, out = translate(tmp_path, CASES / case, **files)
+def refuse(tmp_path, case, reason, **options):
+    result, out = translate(tmp_path, CASES / case, **options)
     assert result.returncode != 0, result.stdout
     assert not out.exists(), "a refused netlist was written"
     assert reason in result.stderr, result.stderr
@@ -42,7 +44,8 @@ def test_ports_in_order_with_directions(tmp_path):
     ports = re.findall(r"^\s+(input|output) +wire (\w+)", text, re.M)
     assert ports == [("input", "a"), ("input", "b"), ("input", "r"),
                      ("output", "y"), ("output", "z")]
-    assert "vdd" not in text and "vss" not in text
+    code = "\n".join(line for line in text.splitlines() if not line.startswith("//"))
+    assert "vdd" not in code and "vss" not in code
 
 
 def test_pins_follow_the_kit_order(tmp_path):
@@ -68,6 +71,13 @@ def test_other_subckt_in_the_file(tmp_path):
     assert instances(out.read_text()) == [("tc_inv", "Xi", ".Y(y), .A(a)")]
 
 
+def test_rails_checked(tmp_path):
+    result, out = translate(tmp_path, CASES / "decode_good.sp")
+    assert result.returncode == 0, result.stderr
+    assert "VDD on vdd and VSS on vss at all 4 cells" in result.stdout
+    assert "VDD on vdd, VSS on vss" in out.read_text().splitlines()[2]
+
+
 def test_says_it_is_generated(tmp_path):
     result, out = translate(tmp_path, CASES / "decode_good.sp")
     assert result.returncode == 0, result.stderr
@@ -87,6 +97,23 @@ def test_project_decode_with_kit_cells(tmp_path):
     assert "sg13g2_and3_1 XA3 (.X(en3), .A(g1), .B(g0), .C(en0));" in text
 
 
+@pytest.mark.parametrize("cell, pins, reason", [
+    ("XA2 en2 g1 en0", "vss vdd", "XA2 has VDD on vss, not on the power rail vdd"),
+    ("XA2 en2 g1 en0", "vss vss", "XA2 has VDD on vss, not on the power rail vdd"),
+])
+def test_project_decode_with_a_rail_wrong(tmp_path, cell, pins, reason):
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell"
+    text = (ROOT / "spice/gain_decode.sp").read_text()
+    assert f"{cell} vdd vss " in text
+    spice = tmp_path / "gain_decode.sp"
+    spice.write_text(text.replace(f"{cell} vdd vss ", f"{cell} {pins} "))
+    result, out = translate(tmp_path, spice, subckt="gain_decode",
+                            cells=kit / "spice/sg13g2_stdcell.spice",
+                            models=kit / "verilog/sg13g2_stdcell.v")
+    assert result.returncode != 0 and not out.exists(), result.stdout
+    assert reason in result.stderr, result.stderr
+
+
 # refused netlists
 
 @pytest.mark.parametrize("case, reason", [
@@ -99,9 +126,24 @@ def test_project_decode_with_kit_cells(tmp_path):
     ("decode_parameter.sp", "a kit cell takes no parameters"),
     ("decode_supply_tie.sp", "XA1 ties signal pin B to supply vdd"),
     ("decode_no_ends.sp", ".subckt dec has no .ends"),
+    ("decode_swapped.sp", "XO1 has VDD on vss, not on the power rail vdd"),
+    ("decode_vss_on_vdd.sp", "XA1 has VDD on vss, not on the power rail vdd"),
+    ("decode_vdd_on_vss.sp", "XI1 has VSS on vdd, not on the ground rail vss"),
+    ("decode_inner_rail.sp", "XA1 has VDD on vddi, not on the power rail vdd"),
 ])
 def test_refused(tmp_path, case, reason):
     refuse(tmp_path, case, reason)
+
+
+# rails named wrong on the command line
+
+@pytest.mark.parametrize("power, ground, reason", [
+    ("vss", "vdd", "XI1 has VDD on vdd, not on the power rail vss"),
+    ("vdd", "vdd", "power and ground are both vdd"),
+    ("vcc", "vss", "power rail vcc is not a port of the subcircuit"),
+])
+def test_rails_refused(tmp_path, power, ground, reason):
+    refuse(tmp_path, "decode_good.sp", reason, power=power, ground=ground)
 
 
 def test_missing_subckt(tmp_path):

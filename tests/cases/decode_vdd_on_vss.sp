@@ -1,0 +1,7 @@
+* test decode: power on a cell's ground pin
+.subckt dec a b r y z vdd vss
+XI1 n r vdd vdd tc_inv
+XO1 m a b vdd vss tc_or2
+XA1 y m n vdd vss tc_and2
+XA2 z a n vdd vss tc_and2
+.ends dec

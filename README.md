@@ -146,6 +146,7 @@ Targets outside CI, whose results the design notes record:
 | `make thdsweep` | THD against amplitude at 12 dB on the transistors at slow_cold, into doc/thd_amplitude.png |
 | `make startup` | the start-up under signal at slow_cold, into doc/startup.png |
 | `make logic` | the gain-decode logic bench in Icarus |
+| `make enload` | the load on each bank enable at every corner, for the output loads in flow/constraint.sdc |
 | `make flow` | the gain decode through the stock OpenROAD flow, into build/flow |
 | `make thdfreq` | THD against frequency and amplitude from the model, the transistors' quasi-static figures of the same run beside, into doc/thd_frequency.png |
 | `make steady` | one long transient to steady state under a 1 kHz full-scale sine (slow_cold, mismatch samples 1 and 2) beside the quasi-static figures of the same samples, and the transient THD at 100 Hz at fast_hot |

@@ -51,10 +51,18 @@ The `.sp` and cell files below are hand-written inputs of `scripts/spice2v.py`, 
 | decode_parameter.sp | a cell given a parameter | refused |
 | decode_supply_tie.sp | a signal pin on vdd | refused |
 | decode_no_ends.sp | no .ends | refused |
+| decode_swapped.sp | VDD and VSS swapped on one cell | refused |
+| decode_vss_on_vdd.sp | vss on a cell's VDD pin | refused |
+| decode_vdd_on_vss.sp | vdd on a cell's VSS pin | refused |
+| decode_inner_rail.sp | a cell's VDD on a net that is not a port | refused |
+
+`decode_good.sp` is also refused with the rails named wrong on the command line (swapped, one
+net for both, a rail that is not a port).
 
 ## Flow report cases
 
-Inputs of `flow/violations.py`, tested by `tests/test_flow_violations.py`. `route_drc_one.rpt`
+Inputs of `flow/violations.py`, tested by `tests/test_flow_violations.py`; any `.lyrdb` serves as
+either the DRC or the antenna deck's report. `route_drc_one.rpt`
 is the router's own report from a run of flow/config.mk stopped after its first iteration
 (`DETAILED_ROUTE_ARGS="-droute_end_iter 0"`); the others are hand-written in the same formats.
 
@@ -73,6 +81,7 @@ is the router's own report from a run of flow/config.mk stopped after its first 
 | drc_multiple.lyrdb | one M1.b marker of multiplicity 2 | 2 |
 | drc_truncated.lyrdb | drc_three.lyrdb cut off | refused |
 | drc_no_items.lyrdb | no items element | refused |
+| antenna_one.lyrdb | one Ant.b_Metal2 marker, as the kit's antenna deck writes it | 1 |
 
 ## Model bench cases
 
