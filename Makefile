@@ -106,7 +106,7 @@ robust: deps layout
 
 # gain-decode logic: Icarus bench on the RTL and the kit-cell netlist
 logic:
-	bash scripts/logic.sh
+	bash scripts/logic.sh --strict
 
 # gain-decode flow: stock OpenROAD flow, slack at two corners, violations
 flow:

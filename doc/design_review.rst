@@ -342,7 +342,8 @@ The table names what covers each finding now. A finding still open says so.
        the flow's overrides are not written up; the output load is below en3's 121 fF;
        antenna, hold and slew figures are not read.
      - spice2v.py refuses a cell whose VDD is not on vdd or whose VSS is not on vss
-       (tests/test_spice2v.py); logic.sh exits non-zero on any failed check; the tracks,
+       (tests/test_spice2v.py); ``make logic`` exits non-zero on any failed check, while the sign-off
+       bench prints the count so that its row fails; the tracks,
        routing adjustment, fill and other overrides were removed after a run without each,
        and the die and core areas kept with the run that needs them (Design notes, Gain
        decode; Design failures, Gain decode); the loads come from bench/enload.sp

@@ -357,6 +357,24 @@ Mismatch sample refused for a time that did not rise
    (linearize); 56 samples at slow_cold then all finished and passed.
 
 
+Power-down, first cut (not in this tree)
+----------------------------------------
+
+A first cut of pd was built and simulated while this tree's repairs were made, and was kept
+out of it: nb to vss through a switch in bias, rstb = not (rst or pd) and the supply
+detector's divider switched off in reset, pull-ups on x1 and x2 in the OTA, and
+output-to-vcm transmission gates. Its own rows met at the four corners (11 nA from vdd with
+pd high at tt, wake-up within 24 us, gain and offset after it within the gain and mismatch
+limits), and the robust bench with five pd cases finished 44 of 44 runs.
+
+The quasi-static benches became fragile with it
+   With pd in the circuit, qstatic at tt and slow_hot needed source stepping for the path's
+   first operating point and landed in states with each hold 3.3 pA off; a nodeset on the
+   stacks' inner nodes fixed tt but moved slow_hot to gates 36 mV lower than the CI run
+   before pd (3.59 against 4.98 mV of shift), where the model, fitted from block runs,
+   disagreed by 5.9 dB of THD. Removing single devices changed which corners failed, so the
+   cause was not found. The first cut waits for a quasi-static bench that finds one state.
+
 Gain decode
 -----------
 
@@ -376,6 +394,13 @@ Density rules fail on the lone block
    block (AFil.g, GFil.g, M1.j to M5.j; Activ at 7.6 % against 35 %). Density is judged on
    the whole chip after its fill, not on a block of 12 cells. Fix: the flow runs the kit's
    main and extra rules with ``--no_density``; they find nothing.
+
+The logic fault read as no value
+   In the CI run of commit fb4227e, with logic.sh exiting 1 on any failed check, the planted
+   logic fault (section 2 on during the reset) made the logic_bench row give no value
+   instead of failing, and signoff counts that as no catch. Fix: the bench prints its count
+   and exits 0 once it has run, so the row fails on the count; ``make logic`` passes
+   --strict and exits 1 on any failed check.
 
 Model
 -----
