@@ -256,9 +256,10 @@ passives).
      - (Icarus)
      - RTL and kit-cell netlist
      - logic
-   * - decode setup slack, slow and fast Liberty, 5 % derate, 50 MHz
+   * - decode setup slack, slow and fast Liberty, 5 % derate, 50 MHz, measured enable
+       loads (CI run of commit 06438fd)
      - at least 0 ns
-     - 3.32 ns
+     - 2.77 ns
      - slow
      - routed layout
      - flow

@@ -51,7 +51,7 @@ bias and vcm.
 ## Results
 
 Every figure below is from the whole CI run, `.ci/run` with an empty HOME in a clean clone of
-commit a8b88e0 (2026-12-25). It took 37 min 4 s on 8 cores and ended in SIGNOFF PASS for the
+commit 06438fd (2026-12-25). It took 38 min 28 s on 8 cores and ended in SIGNOFF PASS for the
 drawn core and SIGNOFF OPEN for the whole circuit: every specification row is met, and the two
 own rows that are not stand in `signoff/pending`. The ota and qfg_leak cells are simulated from
 their extracted layout (capacitance only); the other blocks are schematics with estimated wire
@@ -77,8 +77,8 @@ fast_hot (ff, 1.32 V, 85 C).
 | start-up under a full-scale sine after a 10 us ramp, reset counted | at most 200 us | 23.0 us | slow_cold | met |
 | model against transistors at 18 dB, 100 Hz to 1 MHz | at most 0.5 dB | 0.015 dB | slow_cold | met |
 | gain-decode logic bench failures (Icarus) | 0 | 0 | | met |
-| gain-decode setup slack, slow Liberty, 5 % derate, 50 MHz | at least 0 ns | 3.32 ns | | met |
-| gain-decode setup slack, fast Liberty, 5 % derate, 50 MHz | at least 0 ns | 3.72 ns | | met |
+| gain-decode setup slack, slow Liberty, 5 % derate, 50 MHz, measured enable loads | at least 0 ns | 2.77 ns | | met |
+| gain-decode setup slack, fast Liberty, 5 % derate, 50 MHz, measured enable loads | at least 0 ns | 3.49 ns | | met |
 | gain-decode routing, antenna and DRC violations | 0 | 0 | | met |
 | gate below its output, every junction on the gate, gmin 1e-15 (own row) | at most 50 mV | 25.4 mV | tt | met |
 | leak current over a 0.3 to 0.9 V swing (own row) | at most 50 pA | 8.28 pA | fast_hot | met |
