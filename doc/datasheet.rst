@@ -457,7 +457,8 @@ Without signal the offset reaches the output unmultiplied.
      - above -60 dBc in 13 of 99, worst -58.4 dBc
 
 The figures are from qsmc (quasi-static, extracted core) on the commit that adds them; sample 65
-gave no figure, because its operating points fail, and is counted outside the 30 mV. The row is
+gave no figure, because an operating point fails in each of the bench's two tries, and is
+counted outside the 30 mV. The row is
 unmet and stays open. If your ADC reads a DC level, or your signal stays at full scale for more
 than about 100 ms, take the output offset under signal as up to about 110 mV (the worst
 sample), or remove it in the digital domain from a reading with the signal present.

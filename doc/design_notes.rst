@@ -541,7 +541,7 @@ bench unless the line says otherwise. Attempt 1 is the design.
    * - 1
      - stack 0.15/20 um, bias diodes 16 fingers of 0.15/2 um, hv sinks 4/2 um
      - 47 of 100 samples within 30 mV, sigma 49.0 mV under signal against 1.34 mV without
-       (99 samples; sample 65 gave no figure, its operating points fail); the worst
+       (99 samples; sample 65 gave no figure, an operating point fails in each try); the worst
        sample's gate shift 24.8 mV, and 13 of the 99 have the leak's THD at 1 kHz above
        -60 dBc (worst -58.4 dBc)
    * - 2
@@ -1202,13 +1202,15 @@ Gain decode
 rtl/gain_decode.sv holds the same function as the hand-written kit-cell netlist
 spice/gain_decode.sp, which every transistor row simulates. The logic bench (``make
 logic``) types out the SPICE netlist as Verilog of the kit's cell models at run time
-(scripts/spice2v.py) and checks the RTL and that netlist in Icarus; it exits non-zero when
-any check fails. The kit's Verilog models have no supply pins, so spice2v checks the rails
+(scripts/spice2v.py) and checks the RTL and that netlist in Icarus. ``make logic`` exits
+non-zero when any check fails; the sign-off bench prints the count of failed checks and
+exits 0 once the bench has run, so that its row fails on the count. The kit's Verilog models have no supply pins, so spice2v checks the rails
 itself: every cell's VDD must be on the subcircuit's vdd and its VSS on vss (``--power``
 and ``--ground``), and a netlist with a cell's supplies swapped, or vss on a VDD pin, is
 refused before the bench runs. The flow (``make flow``) takes the RTL through the stock
 OpenROAD flow for ihp-sg13g2 and times and checks its final routed design. The figures
-below are from ``make logic`` and ``make flow`` on the change that adds them.
+below are from ``make logic`` and ``make flow`` on commit fb4227e; the CI run of commit
+06438fd printed the same slack, hold and violation figures.
 
 .. list-table::
    :header-rows: 1

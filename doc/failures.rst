@@ -153,8 +153,12 @@ Fallbacks in the middle of a sweep
    crossing were 3.4 pA off. A larger itl2 (200) with finer crossing steps changed which of
    the first 18 samples failed, not how many. Fix: the slip check starts at the path's
    second point, and a sample that fails its checks runs once more at half the steps. Then
-   99 of 100 give figures; sample 9 needs the second try, and in sample 65 the transient
-   fallback itself stops (timestep too small) at both.
+   99 of 100 give figures; sample 9 needs the second try. Sample 65 still fails: in the first
+   try the path's first point fails every stepping and the transient fallback (timestep too
+   small at node vcm) and the path ends 5.7 pA off; in the second try the AC operating point
+   at the crossing fails the same way and leaves NaN node voltages, after which the deck runs
+   on and writes its sweeps, and only ngspice's errors in the log stop signoff from taking a
+   figure. The deck does not yet refuse a failed AC point itself (open).
 
 Two states on the rail
    One slow_cold sample gave a first sweep point 19 mV off the second, on the rail, and the

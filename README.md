@@ -97,9 +97,11 @@ fast_hot (ff, 1.32 V, 85 C).
 | model against transistors: recovery after overload (own row) | at most 1 us | 0.21 us | slow_hot | met |
 | supply detector rising trip, 1 ms ramp (own row) | at most 0.95 V | 0.932 V | slow_cold | met |
 
-In the offset row, sample 65 gives no figure, because its operating points fail at both of the
-quasi-static bench's tries; signoff counts it as a run that gave no value, so the row reads
-"not measured" in its table, and the count of 47 is of the 100 samples.
+In the offset row, sample 65 gives no figure: an operating point fails in each of the
+quasi-static bench's two tries (the path's first point in the first, the AC point at the
+crossing in the second), so its log holds ngspice's errors and signoff counts it as a run that
+gave no value. The row reads "not measured" in its table, and the count of 47 is of the 100
+samples.
 
 The drawn cells alone, from `signoff run signoff/core.toml` in the same run: zero DRC errors and
 an LVS match for both, the OTA's open-loop unity-gain frequency with 4.1 pF a side at least
