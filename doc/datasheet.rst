@@ -56,7 +56,7 @@ Pins
      - one supply for the analog blocks and the decode
    * - inp, inn
      - input
-     - vcm +/- 0.3 V
+     - vcm +/- 0.3 V, with their common mode at vcm
      - signal, from a source of about 1 kohm per side
    * - outp, outn
      - output
@@ -124,6 +124,8 @@ Operating conditions
      - -40 to 85 C
    * - vcm
      - 0.6 V
+   * - input common mode
+     - vcm (0.6 V)
    * - ibias
      - 10 uA
    * - source resistance
@@ -147,7 +149,11 @@ not disturb it. Assert rst after you change the gain code or after an over-range
 either leaves a charge on the gates that the picoampere leaks remove only slowly: after 0.3 V a
 side at 18 dB for 50 us, the outputs sit 117 to 193 mV apart, and the leak restores them at
 about 15 mV/ms, over 15 to 25 ms (an analysis of the design review, not a run of this
-repository).
+repository). The reset also stores on the gates any difference between the inputs' common mode
+and vcm, and the leaks remove it only slowly, so keep the inputs' common mode at vcm. A common
+mode near either end of the pins' range fails at slow_cold: near the lower end the amplifier
+stays dead after the reset, and near the upper end THD at 12 dB and full scale misses -60 dBc
+(runs of a review of the whole circuit, not benches of this repository).
 
 Performance
 -----------

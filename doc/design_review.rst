@@ -353,6 +353,10 @@ The table names what covers each finding now. A finding still open says so.
      - Rows A and D of the OTA have no end dummies; the halves' routing is not mirrored;
        nothing compares the model's high-pass corner or second pole with the transistors.
      - Not covered yet: open with the power-down issue.
+   * - minor
+     - Inputs' common mode near either end of the pins' range: at slow_cold the amplifier
+       stays dead after the reset, or THD misses at 12 dB.
+     - The README and datasheet require the inputs' common mode at vcm, as in every bench.
 
 Review of the gate-node design
 ------------------------------

@@ -41,7 +41,7 @@ bias and vcm.
 | port | direction | level | use |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for analog and logic |
-| inp, inn | input | vcm +/- 0.3 V | signal, through 1 kohm per side |
+| inp, inn | input | vcm +/- 0.3 V, with their common mode at vcm | signal, through 1 kohm per side |
 | outp, outn | output | vcm +/- 0.3 V | 1.2 Vpp differential at most, into 2 pF per side plus the ADC |
 | vcm | input | 0.6 V | common-mode reference |
 | ibias | input | 10 uA into the pin | reference current for every bias |
